@@ -1,0 +1,47 @@
+# kaycapsigma build
+
+CELLS := bias clockgen sampler1 integrator1 integrator2 comparator
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/kaycapsigma.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+.PHONY: all netlist run test check signoff switch-sweep clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# Netlist each leaf cell as a subcircuit. Runs that start together need the
+# undo buffer in memory, and xschem wants its own folder under HOME.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+# Run the whole modulator at the typical corner
+run: netlist
+	signoff sim $(CONFIG) modulator --corner tt
+
+# Run the measurement tests
+test:
+	python3 tests/run_tests.py
+
+# Build, test, and sign off every configuration
+check: netlist test signoff
+
+signoff: netlist
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
+	done
+
+# Sweep the switch on-resistance at slow-cold and at fast-hot 1.62 V
+switch-sweep: netlist
+	signoff sim $(CONFIG) switch_ron --corner ss_cold
+	signoff sim $(CONFIG) switch_ron --corner ff_hot --at vdd=1.62
+
+clean:
+	rm -rf build

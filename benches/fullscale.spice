@@ -1,0 +1,17 @@
+kaycapsigma modulator at -0.5 pF
+.include ../spice/modulator.spice
+.include board.spice
+.param dcap=-0.5p
+.param settle=32 count=256 clocked=1
+
+vtest test_source 0 0
+rtest test_source test 1k
+vtpol tpol_source 0 0
+rtpol tpol_source tpol 1k
+
+xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
+
+.save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source) v(xchip.v1p) v(xchip.v1n) v(xchip.v2p) v(xchip.v2n)
+.tran 1n {(settle+count)/fclk+10n} 0 10n
+.include measure/density.spice
+.include measure/peaks.spice

@@ -1,0 +1,17 @@
+kaycapsigma modulator at +0.25 pF
+.include ../spice/modulator.spice
+.include board.spice
+.param dcap=0.25p
+.param settle=32 count=256 clocked=1
+
+* Logic inputs through 1 kOhm
+vtest test_source 0 0
+rtest test_source test 1k
+vtpol tpol_source 0 0
+rtpol tpol_source tpol 1k
+
+xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
+
+.save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source)
+.tran 1n {(settle+count)/fclk+10n} 0 10n
+.include measure/density.spice

@@ -1,0 +1,13 @@
+Known-answer gain staircase, mirrored
+* As the first case with the square term negated, so the flatness of 0.000864
+* comes from the positive side.
+.param b=-2000
+vid vid 0 0
+bout out 0 v = 150 * (v(vid) - 0.5m) + b * (v(vid) - 0.5m)^2 - 4e5 * (v(vid) - 0.5m)^3
+rout out 0 1k
+.control
+dc vid -8m 8m 0.02m
+let vod = v(out)
+.include ../../benches/measure/gain_staircase.spice
+.endc
+.end

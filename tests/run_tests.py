@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Measurement tests"""
+
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+CASES = HERE / "cases"
+
+# Known answers, worked out in each case's header
+EXPECTED = {
+    "loop_margin_two_pole": {"dm_pm_deg": (62.134, 0.2), "cm_pm_deg": (67.496, 0.2)},
+    "density_step": {"density": (0.734375, 0.0005), "power_uw": (90.0, 0.05), "refp_ua": (10.0, 0.01)},
+    "peaks_sine": {"v1_peak_v": (0.4, 0.002), "v2_peak_v": (0.3, 0.002)},
+    "settle_exponential": {"settle_us": (7.824, 0.03), "final_ua": (18.0, 0.01)},
+    "settle_load_last": {"settle_us": (7.824, 0.03)},
+    "settle_never_started": {"settle_us": (80.0, 0.01)},
+    "staircase_cubic": {"gain_db": (43.5218, 0.002), "offset_v": (0.5e-3, 2e-6), "stair_m300": (132.798, 0.05),
+                        "stair_p300": (151.652, 0.05), "flatness": (0.000864, 0.000003)},
+    "staircase_cubic_mirror": {"stair_p300": (132.798, 0.05), "stair_m300": (151.652, 0.05), "flatness": (0.000864, 0.000003)},
+    "switch_ron_resistors": {"ron5_band_kohm": (3.5, 0.001), "ron5_sweep_kohm": (3.5, 0.001), "ron10_band_kohm": (2.0, 0.001), "ron10_sweep_kohm": (2.0, 0.001),
+                             "ron20_band_kohm": (1.0, 0.001), "ron20_sweep_kohm": (4.0, 0.001)},
+    "test_densities_step": {"density_high": (0.734375, 0.0005), "density_low": (0.3125, 0.0005)},
+}
+
+# Inputs that must give no figure and an error
+MUST_FAIL = {
+    "loop_margin_no_crossover": ["dm_pm_deg", "cm_pm_deg"],
+    "loop_margin_missing_source": ["dm_pm_deg", "cm_pm_deg"],
+    "density_no_pin": ["density"],
+    "settle_no_load": ["settle_us"],
+    "staircase_short_sweep": ["flatness"],
+    "switch_ron_missing_node": ["ron20_band_kohm"],
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def simulate(name, init_dir):
+    """Run one case in batch mode and return its log."""
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(init_dir))
+    done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=CASES, env=env,
+                          capture_output=True, text=True, timeout=600)
+    return done.stdout + done.stderr
+
+
+def figures(log):
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})", log):
+        found[name.lower()] = float(value)
+    return found
+
+
+def errors(log):
+    return [line for line in log.splitlines() if re.search(r"(?i)\berror\b|failed", line)]
+
+
+def main():
+    failures = 0
+    with tempfile.TemporaryDirectory() as init_dir:
+        Path(init_dir, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+
+        # Check each known answer
+        for name, wanted in EXPECTED.items():
+            log = simulate(name, init_dir)
+            found = figures(log)
+            for figure, (value, tolerance) in wanted.items():
+                got = found.get(figure)
+                ok = got is not None and abs(got - value) <= tolerance and not errors(log)
+                failures += not ok
+                print(f"{'pass' if ok else 'FAIL'}  {name}: {figure} = {got} (expected {value} +- {tolerance})", flush=True)
+
+        # Check that broken inputs fail
+        for name, absent in MUST_FAIL.items():
+            log = simulate(name, init_dir)
+            found = figures(log)
+            printed = [figure for figure in absent if figure in found]
+            ok = not printed and bool(errors(log))
+            failures += not ok
+            detail = f"printed {printed}" if printed else (errors(log) or ["no error reported"])[0].strip()
+            print(f"{'pass' if ok else 'FAIL'}  {name}: fails as it must ({detail})", flush=True)
+
+    print(f"{failures} measurement test(s) failed" if failures else "all measurement tests passed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
