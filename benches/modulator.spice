@@ -13,5 +13,5 @@ rtpol tpol_source tpol 1k
 xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
 
 .save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source)
-.tran 1n {(settle+count)/fclk+10n} 0 10n
+.tran 1n {(settle+count)/fclk+10n} 0 20n
 .include measure/density.spice

@@ -14,7 +14,7 @@ xsampler VDD VSS VREFP VREFN VCM EXC SNP SNN TEST TPOL BIT BITB P1D P1DB P2D P2D
 xint1 VDD VSS XP XN DP DN V1P V1N VCM VBN VBP P1 P1B P2 P2B OAP OAN CMFB1 LG1 integrator1
 xint2 VDD VSS V1P V1N V2P V2N VREFP VREFN VCM VBN VBP BIT BITB P1 P1B P2 P2B
 + P1D P1DB P2D P2DB OAP2 OAN2 CMFB2 LG2 integrator2
-xcomp VDD VSS V2P V2N P1 BIT BITB comparator
+xcomp VDD VSS V2P V2N P1 BIT BITB P1DB comparator
 
 * Bit-stream pin driver
 xbs BIT VSS VSS VDD VDD BS sky130_fd_sc_hd__buf_2

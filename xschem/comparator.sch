@@ -4,26 +4,26 @@ K {}
 V {}
 S {}
 E {}
-T {StrongARM comparator with NAND SR latch} -600 -1000 0 0 0.5 0.5 {}
-T {tail, W=2 twice the pair so TAIL falls within the clock edge and the decision follows it} 460 40 0 0 0.2 0.2 {}
+T {StrongARM comparator with a NAND SR latch that takes the decision only while CLK and CLKDB are high} -600 -1000 0 0 0.5 0.5 {}
+T {tail at minimum L, W=2 pulls TAIL down within the 5 ns clock edge, so the decision follows the edge} 460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} 480 0 0 0 {name=l2 lab=CLK}
 C {lab_pin.sym} 520 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 520 0 0 1 {name=l4 lab=VSS}
-T {input pair, W=1 L=0.5 keeps kickback near 1 mV and random offset within a few mV} 210 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -250 0 0 {name=M2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input pair, W=2 L=0.5 sets the random offset near 9 mV sigma, kickback stays near 2 mV} 210 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -250 0 0 {name=M2 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -280 0 1 {name=l5 lab=DRAINP}
 C {lab_pin.sym} 230 -250 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 270 -220 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 270 -250 0 1 {name=l8 lab=VSS}
 T {matches M2} 710 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 -250 0 0 {name=M3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -250 0 0 {name=M3 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 -280 0 1 {name=l9 lab=DRAINN}
 C {lab_pin.sym} 730 -250 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 770 -220 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 770 -250 0 1 {name=l12 lab=VSS}
-T {latch NMOS, minimum L for fast regeneration, W=1 to outweigh the SR latch load} 210 -460 0 0 0.2 0.2 {}
+T {latch NMOS, minimum L for fast regeneration, W=1 keeps the SR latch a small part of the load} 210 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -500 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -530 0 1 {name=l13 lab=SETB}
 C {lab_pin.sym} 230 -500 0 0 {name=l14 lab=RESETB}
@@ -71,25 +71,25 @@ C {lab_pin.sym} 1020 -330 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 980 -300 0 0 {name=l42 lab=CLK}
 C {lab_pin.sym} 1020 -270 0 1 {name=l43 lab=DRAINN}
 C {lab_pin.sym} 1020 -300 0 1 {name=l44 lab=VDD}
-T {NAND PMOS, W=0.46 makes the latch load on SETB nearly independent of its state} 1460 -710 0 0 0.2 0.2 {}
+T {SR latch PMOS driven by SETB, W=0.46 keeps its load on SETB small (the memory of this latch with its enable is not measured)} 1460 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -750 0 0 {name=M12 W=0.46 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -780 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 1480 -750 0 0 {name=l46 lab=SETB}
-C {lab_pin.sym} 1520 -720 0 1 {name=l47 lab=Q}
+C {lab_pin.sym} 1520 -720 0 1 {name=l47 lab=YQ}
 C {lab_pin.sym} 1520 -750 0 1 {name=l48 lab=VDD}
-T {matches M12 to keep the two NANDs alike} 1710 -710 0 0 0.2 0.2 {}
+T {matches M12 to keep the two halves alike} 1710 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 -750 0 0 {name=M13 W=0.46 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1770 -780 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1730 -750 0 0 {name=l50 lab=QB}
 C {lab_pin.sym} 1770 -720 0 1 {name=l51 lab=Q}
 C {lab_pin.sym} 1770 -750 0 1 {name=l52 lab=VDD}
-T {NAND NMOS, feedback input on top so SETB sees a source at VSS} 1460 -460 0 0 0.2 0.2 {}
+T {SR latch NMOS, QB on top, so the SETB device below always has its source at VSS} 1460 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -500 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -530 0 1 {name=l53 lab=Q}
 C {lab_pin.sym} 1480 -500 0 0 {name=l54 lab=QB}
 C {lab_pin.sym} 1520 -470 0 1 {name=l55 lab=STACKQ}
 C {lab_pin.sym} 1520 -500 0 1 {name=l56 lab=VSS}
-T {NAND NMOS, W=1 holds Q low firmly against the PMOS} 1460 -210 0 0 0.2 0.2 {}
+T {SR latch NMOS, W=1 holds Q low firmly against the PMOS} 1460 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -280 0 1 {name=l57 lab=STACKQ}
 C {lab_pin.sym} 1480 -250 0 0 {name=l58 lab=SETB}
@@ -99,7 +99,7 @@ T {matches M12} 2210 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2250 -750 0 0 {name=M16 W=0.46 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2270 -780 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 2230 -750 0 0 {name=l62 lab=RESETB}
-C {lab_pin.sym} 2270 -720 0 1 {name=l63 lab=QB}
+C {lab_pin.sym} 2270 -720 0 1 {name=l63 lab=YQB}
 C {lab_pin.sym} 2270 -750 0 1 {name=l64 lab=VDD}
 T {matches M13} 2460 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -750 0 0 {name=M17 W=0.46 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -158,3 +158,60 @@ C {ipin.sym} -500 -680 0 0 {name=p4 lab=INN}
 C {ipin.sym} -500 -640 0 0 {name=p5 lab=CLK}
 C {opin.sym} -500 -600 0 0 {name=p6 lab=BIT}
 C {opin.sym} -500 -560 0 0 {name=p7 lab=BITB}
+T {enable PMOS in series with M12, W=0.92 so the pair pulls Q up about as fast as M13 alone} 1460 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M24 W=0.92 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=l98 lab=YQ}
+C {lab_pin.sym} 1480 300 0 0 {name=l99 lab=ENB}
+C {lab_pin.sym} 1520 330 0 1 {name=l100 lab=Q}
+C {lab_pin.sym} 1520 300 0 1 {name=l101 lab=VDD}
+T {enable NMOS beside M15, W=1 like M15: with ENB high Q follows QB alone and SETB is ignored} 1460 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 550 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 520 0 1 {name=l102 lab=STACKQ}
+C {lab_pin.sym} 1480 550 0 0 {name=l103 lab=ENB}
+C {lab_pin.sym} 1520 580 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 1520 550 0 1 {name=l105 lab=VSS}
+T {matches M24} 2210 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2250 300 0 0 {name=M26 W=0.92 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2270 270 0 1 {name=l106 lab=YQB}
+C {lab_pin.sym} 2230 300 0 0 {name=l107 lab=ENB}
+C {lab_pin.sym} 2270 330 0 1 {name=l108 lab=QB}
+C {lab_pin.sym} 2270 300 0 1 {name=l109 lab=VDD}
+T {matches M25} 2210 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 550 0 0 {name=M27 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2270 520 0 1 {name=l110 lab=STACKQB}
+C {lab_pin.sym} 2230 550 0 0 {name=l111 lab=ENB}
+C {lab_pin.sym} 2270 580 0 1 {name=l112 lab=VSS}
+C {lab_pin.sym} 2270 550 0 1 {name=l113 lab=VSS}
+T {enable NAND of CLK and CLKDB, minimum W: it drives four gates, about 6 fF} 2960 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=M28 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 270 0 1 {name=l114 lab=VDD}
+C {lab_pin.sym} 2980 300 0 0 {name=l115 lab=CLK}
+C {lab_pin.sym} 3020 330 0 1 {name=l116 lab=ENB}
+C {lab_pin.sym} 3020 300 0 1 {name=l117 lab=VDD}
+T {matches M28} 3460 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 300 0 0 {name=M29 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 270 0 1 {name=l118 lab=VDD}
+C {lab_pin.sym} 3480 300 0 0 {name=l119 lab=CLKDB}
+C {lab_pin.sym} 3520 330 0 1 {name=l120 lab=ENB}
+C {lab_pin.sym} 3520 300 0 1 {name=l121 lab=VDD}
+T {enable NAND NMOS, twice M28 for the stack of two, so ENB falls within a nanosecond of CLK} 2960 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 550 0 0 {name=M30 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 520 0 1 {name=l122 lab=ENB}
+C {lab_pin.sym} 2980 550 0 0 {name=l123 lab=CLK}
+C {lab_pin.sym} 3020 580 0 1 {name=l124 lab=NX}
+C {lab_pin.sym} 3020 550 0 1 {name=l125 lab=VSS}
+T {matches M30} 3460 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 550 0 0 {name=M31 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 520 0 1 {name=l126 lab=NX}
+C {lab_pin.sym} 3480 550 0 0 {name=l127 lab=CLKDB}
+C {lab_pin.sym} 3520 580 0 1 {name=l128 lab=VSS}
+C {lab_pin.sym} 3520 550 0 1 {name=l129 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 300 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1250 270 0 0 {name=l130 lab=Q}
+C {lab_pin.sym} 1250 330 0 0 {name=l131 lab=VSS}
+T {3x3 um MIM, 20 fF, holds Q so that no glitch shorter than a nanosecond can turn the latch} 1270 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 270 0 0 {name=l132 lab=QB}
+C {lab_pin.sym} 2000 330 0 0 {name=l133 lab=VSS}
+T {3x3 um MIM, 20 fF, holds QB so that no glitch shorter than a nanosecond can turn the latch} 2020 350 0 0 0.2 0.2 {}
+C {ipin.sym} -500 -620 0 0 {name=p8 lab=CLKDB}

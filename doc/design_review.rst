@@ -1,0 +1,110 @@
+Design review
+=============
+
+Before any circuit was built, the plan of kaycapsigma was reviewed against its
+specification by reviewers who had not written it. They worked concrete cases
+through the plan and kept only faults that they could show with a failing case.
+The table keeps each finding in the project's terms, with its fix and the run
+that now covers it. A run that is not built yet is named as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - A first OTA with 40 dB at zero output that falls to 34 dB at +-0.24 V a
+       side gives HD3 of -67 to -76 dBc at -6 dBFS, because v1 carries the
+       signal and the change of 1/A over its swing reaches the input unshaped.
+     - serious
+     - a1 lowered to 0.154 (CINT1 = 26 U). The gain is bounded by its flatness,
+       abs(1/A(v) - 1/A(0)) <= 0.0015 over +-0.3 V a side, with at least 40 dB
+       at zero output.
+     - bench ota1_dc at every corner (gain and flatness). Rows sndr and thd wait
+       for the model.
+   * - R2
+     - A model built on one ratio for signal gain and leak has a leak 5.6 to 11
+       times too small, because the whole summing node (about 8 pF) is reset
+       every cycle.
+     - serious
+     - The model carries its own transfer, leak (CX / CINT) and feedback ratios,
+       with CX taken from the simulated netlist.
+     - not built yet: the model bench and its leak run; row model_agreement.
+   * - R3
+     - With a1 = 0.2 a full-scale input drives v1 beyond the +-0.3 V swing.
+     - serious
+     - a1 = 0.154. Clipping of v2 beyond full scale is accepted.
+     - bench fullscale prints v1_peak_v and v2_peak_v. At -0.5 pF and tt the
+       peak of v1 was 0.77 V differential (about 0.39 V a side, the largest
+       instant of the window with switching transients included), above the
+       +-0.3 V a side over which the first OTA's flatness is held. It stays
+       open in signoff/pending until the settled swing is measured apart.
+   * - R4
+     - The finite-gain error was taken as twice its real value, which would have
+       moved the +0.25 pF density by about +0.0035.
+     - minor
+     - corrected to 2 CX / (A CINT1); the gain is centred by simulation at both
+       extreme corners.
+     - row density_p025 at every corner.
+   * - R5
+     - At slow-cold 1.62 V a standard-Vt transmission gate passing 0.9 V is off
+       on both sides (about 115 and 90 kOhm at 10 um), so reset and transfer do
+       not complete.
+     - fatal
+     - Every switch that passes 0.6 to 1.2 V is an lvt transmission gate of
+       L = 0.35 um under 4 kOhm at slow-cold 1.62 V (5, 10 and 20 um gates).
+     - make switch-sweep (recorded in doc/measurements.md); rows density_p025,
+       test_high and test_low at ss_cold.
+   * - R6
+     - Counting 20 us from the start of a 100 us ramp leaves the supply under the
+       bias minimum, so no circuit could meet it.
+     - serious
+     - Settling is counted from the end of the ramp, and the start-up is static
+       (no capacitive kick), so a slow ramp starts it.
+     - row bias_settle at ramps of 1 and 100 us; the planted fault that opens the
+       start-up device.
+   * - R7
+     - An input pair sized for the old flicker budget has 7 to 11 pF of gate
+       capacitance, which drops beta to about 0.3 and leaves 4 to 5 time
+       constants a phase.
+     - serious
+     - The pair is sized near the noise optimum (1,190 um2 a device, about 5 pF),
+       beta counts the gate capacitance and gm is about 210 uS.
+     - row ota1_pm; row sndr and the in-band noise estimate wait for the model.
+   * - R8
+     - With small capacitor units the cap corners and the count spread the
+       +0.25 pF density across the whole window.
+     - serious
+     - One large plate U = 0.357 pF sets every density ratio: CFB1 = 2 U and the
+       test pair differs by 2 U (test densities 0.75 and 0.25).
+     - row density_p025 at every corner; rows test_high and test_low.
+   * - R9
+     - Non-overlap delays built from kit delay cells add about 670 transistors
+       and about 1.8 hours of CI.
+     - serious
+     - At most 300 MOSFETs and 600 time points a cycle; delays from RC stages of
+       the project's own transistors.
+     - the MOSFET count (221) and CPU seconds in doc/measurements.md. The CPU
+       time is still over budget (245 s at tt) and stays in signoff/pending.
+   * - R10
+     - The noise line left out OTA thermal noise and the hot corner, so the
+       84 dB stretch row looked reachable.
+     - minor
+     - corrected to about 81 dB at -3 dBFS; the stretch row waits for the chopped
+       first integrator.
+     - not built yet: row sndr_stretch through the model.
+   * - R11
+     - The MIM area counted plates only.
+     - minor
+     - recomputed with spacing and a dummy ring, about 26,000 um2.
+     - not built yet: the area of the drawn first integrator.
+   * - R12
+     - TEST isolates the 3 pF pins and raises beta, so the loop crosses over
+       about 1.5 times higher.
+     - minor
+     - The loop benches measure normal and TEST mode and keep the worse margin.
+     - rows ota1_pm, ota1_cm_pm, ota2_pm and ota2_cm_pm.
