@@ -44,16 +44,14 @@ the CI run) unless the row names another command.
 | second OTA phase margin, common mode | at least 60 deg | 88.7 deg | 89.2 deg | 88.7 deg |
 | bias settling after a 1 us supply ramp | at most 20 us | 0.66 us | 0.71 us | 0.49 us |
 | bias settling after a 100 us supply ramp | at most 20 us | 0 (settled within the ramp) | 0 | 0 |
-| first OTA DC gain at zero output (1) | at least 40 dB | 44.9 dB | 44.9 dB | 44.8 dB |
-| first OTA gain flatness over +-0.3 V a side (1) | at most 0.0015 | 0.00015 | 0.00012 | 0.00029 |
+| first OTA DC gain at zero output | at least 40 dB | 44.9 dB | 44.9 dB | 44.8 dB |
+| first OTA gain flatness over +-0.3 V a side | at most 0.0015 | 0.00015 | 0.00012 | 0.00029 |
 
 The supply power is judged at tt only, and the reference current is reported
 apart from it. The -0.5 pF run also printed the peak differential swing of
-the integrators, 0.77 V on v1 and 1.21 V on v2 (tt). Every figure above except
-those marked (1) comes from one run of `signoff run signoff/kaycapsigma.toml`
-(SIGNOFF OPEN, with only the rows in signoff/pending open). Those marked (1)
-come from `signoff sim signoff/kaycapsigma.toml ota1_dc`, whose two rows the
-configuration also judges. The planted fault that disconnects the bias
+the integrators, 0.77 V on v1 and 1.21 V on v2 (tt). Every figure above comes from one run of `signoff run signoff/kaycapsigma.toml`,
+made by `.ci/run` in a fresh clone, which ended in SIGNOFF OPEN with only the
+rows in signoff/pending open. The planted fault that disconnects the bias
 start-up device was caught: the bias never settled within the 80 us that the
 bench counts, at every corner and ramp. The MOSFET count, the CPU time of a run and the switch
 on-resistance sweep are in doc/measurements.md.

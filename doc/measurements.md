@@ -70,4 +70,6 @@ Every size stays under the 4 kOhm limit.
 
 ## CI
 
-CI_WALL_TIME
+`env HOME= bash .ci/run` in a fresh clone of the repository took 1172 s
+(19.5 minutes) of wall time on 8 cores, and 134 CPU minutes. The test-mode
+bench, 15 runs of 576 cycles, takes most of it.
