@@ -158,7 +158,7 @@ C {ipin.sym} -500 -680 0 0 {name=p4 lab=INN}
 C {ipin.sym} -500 -640 0 0 {name=p5 lab=CLK}
 C {opin.sym} -500 -600 0 0 {name=p6 lab=BIT}
 C {opin.sym} -500 -560 0 0 {name=p7 lab=BITB}
-T {enable PMOS in series with M12, W=0.92 so the pair pulls Q up about as fast as M13 alone} 1460 340 0 0 0.2 0.2 {}
+T {enable PMOS in series with M12, W=0.92, twice M12, to offset the stack of two} 1460 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M24 W=0.92 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l98 lab=YQ}
 C {lab_pin.sym} 1480 300 0 0 {name=l99 lab=ENB}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 3520 270 0 1 {name=l118 lab=VDD}
 C {lab_pin.sym} 3480 300 0 0 {name=l119 lab=CLKDB}
 C {lab_pin.sym} 3520 330 0 1 {name=l120 lab=ENB}
 C {lab_pin.sym} 3520 300 0 1 {name=l121 lab=VDD}
-T {enable NAND NMOS, twice M28 for the stack of two, so ENB falls within a nanosecond of CLK} 2960 590 0 0 0.2 0.2 {}
+T {enable NAND NMOS, twice M28 for the stack of two} 2960 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 550 0 0 {name=M30 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 520 0 1 {name=l122 lab=ENB}
 C {lab_pin.sym} 2980 550 0 0 {name=l123 lab=CLK}
@@ -209,9 +209,9 @@ C {lab_pin.sym} 3520 550 0 1 {name=l129 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 300 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1250 270 0 0 {name=l130 lab=Q}
 C {lab_pin.sym} 1250 330 0 0 {name=l131 lab=VSS}
-T {3x3 um MIM, 20 fF, holds Q so that no glitch shorter than a nanosecond can turn the latch} 1270 350 0 0 0.2 0.2 {}
+T {3x3 um MIM, 20 fF on Q: without it the latch jumped state at the fall of P1 in simulation} 1270 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 0 {name=l132 lab=QB}
 C {lab_pin.sym} 2000 330 0 0 {name=l133 lab=VSS}
-T {3x3 um MIM, 20 fF, holds QB so that no glitch shorter than a nanosecond can turn the latch} 2020 350 0 0 0.2 0.2 {}
+T {matches C1} 2020 350 0 0 0.2 0.2 {}
 C {ipin.sym} -500 -620 0 0 {name=p8 lab=CLKDB}
