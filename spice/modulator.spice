@@ -16,6 +16,11 @@ xint2 VDD VSS V1P V1N V2P V2N VREFP VREFN VCM VBN VBP BIT BITB P1 P1B P2 P2B
 + P1D P1DB P2D P2DB OAP2 OAN2 CMFB2 LG2 integrator2
 xcomp VDD VSS V2P V2N P1 BIT BITB P1DB comparator
 
+* Estimated wire loads of the top-plate route from the sampler to the first
+* integrator, about 600 um a side, which no extraction of either cell carries
+cwire_xp XP VSS 60f
+cwire_xn XN VSS 60f
+
 * Bit-stream pin driver
 xbs BIT VSS VSS VDD VDD BS sky130_fd_sc_hd__buf_2
 .ends

@@ -9,7 +9,6 @@ T {OTA1} -20 -560 0 0 0.4 0.4 {}
 T {Top-plate switches} 1000 -560 0 0 0.4 0.4 {}
 T {Common-mode feedback} 2000 -560 0 0 0.4 0.4 {}
 T {Integrating and DAC plates, U = 13.21 um square} 3000 -560 0 0 0.4 0.4 {}
-T {Estimated wire loads} 1000 560 0 0 0.4 0.4 {}
 T {OAP and OAN are the OTA drains and OUTP and OUTN the plates. The level above
 joins them, and CMFB to LG, so that a loop bench can break each loop.} -400 -640 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -450 0 0 {name=p1 lab=VDD}
@@ -196,31 +195,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -250 0 0 {name=CFN[1:0] model=cap_mim_m3_
 C {lab_pin.sym} 3150 -280 0 0 {name=l115 lab=XN}
 C {lab_pin.sym} 3150 -220 0 0 {name=l116 lab=DN}
 T {CFB1: 2 U a side, 0.714 pF, so that +-0.5 pF maps to density 0.15 to 0.85} 3200 -270 0 0 0.2 0.2 {}
-C {capa.sym} 1000 500 0 0 {name=CWSP value=40f}
-C {lab_pin.sym} 1000 470 0 0 {name=l117 lab=SP}
-C {lab_pin.sym} 1000 530 0 0 {name=l118 lab=VSS}
-C {capa.sym} 1150 500 0 0 {name=CWSN value=40f}
-C {lab_pin.sym} 1150 470 0 0 {name=l119 lab=SN}
-C {lab_pin.sym} 1150 530 0 0 {name=l120 lab=VSS}
-T {summing nodes: pair gates and 26 plates, about 400 um of metal} 1200 480 0 0 0.2 0.2 {}
-C {capa.sym} 1000 650 0 0 {name=CWXP value=60f}
-C {lab_pin.sym} 1000 620 0 0 {name=l121 lab=XP}
-C {lab_pin.sym} 1000 680 0 0 {name=l122 lab=VSS}
-C {capa.sym} 1150 650 0 0 {name=CWXN value=60f}
-C {lab_pin.sym} 1150 620 0 0 {name=l123 lab=XN}
-C {lab_pin.sym} 1150 680 0 0 {name=l124 lab=VSS}
-T {top-plate nodes: route across from the sampler, about 600 um} 1200 630 0 0 0.2 0.2 {}
-C {capa.sym} 1000 800 0 0 {name=CWOP value=30f}
-C {lab_pin.sym} 1000 770 0 0 {name=l125 lab=OUTP}
-C {lab_pin.sym} 1000 830 0 0 {name=l126 lab=VSS}
-C {capa.sym} 1150 800 0 0 {name=CWON value=30f}
-C {lab_pin.sym} 1150 770 0 0 {name=l127 lab=OUTN}
-C {lab_pin.sym} 1150 830 0 0 {name=l128 lab=VSS}
-T {outputs: plates, feedback plates and the second integrator, about 300 um} 1200 780 0 0 0.2 0.2 {}
-C {capa.sym} 1000 950 0 0 {name=CWLG value=10f}
-C {lab_pin.sym} 1000 920 0 0 {name=l129 lab=LG}
-C {lab_pin.sym} 1000 980 0 0 {name=l130 lab=VSS}
-C {capa.sym} 1150 950 0 0 {name=CWTL value=10f}
-C {lab_pin.sym} 1150 920 0 0 {name=l131 lab=TAIL}
-C {lab_pin.sym} 1150 980 0 0 {name=l132 lab=VSS}
-T {load gates and tail, about 100 um each} 1200 930 0 0 0.2 0.2 {}
