@@ -6,10 +6,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kaycapsigma.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist run test check signoff switch-sweep clean
+.PHONY: all netlist layout picture run test check signoff switch-sweep clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -21,8 +22,26 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
+# Draw the first integrator with the kit's device generators. Magic writes the
+# generated device cells beside the top cell, so it runs in the layout folder.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/integrator1.gds
+
+layout: $(LAYOUT)
+
+build/layout/integrator1.gds: layout/integrator1.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Render the layout picture of the datasheet
+picture: doc/integrator1_layout.png
+
+doc/integrator1_layout.png: $(LAYOUT) doc/render_layout.py
+	$(PYTHON_EXE) doc/render_layout.py $< $@
+
 # Run the whole modulator at the typical corner
-run: netlist
+run: netlist layout
 	signoff sim $(CONFIG) modulator --corner tt
 
 # Run the measurement tests
@@ -30,13 +49,24 @@ test:
 	python3 tests/run_tests.py
 
 # Build, test, and sign off every configuration
-check: netlist test signoff
+check: netlist layout test signoff
 
-signoff: netlist
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run -j $(JOBS) $$config || exit 1; \
-	done
+# Run the configurations side by side, the drawn block on one core and the
+# whole modulator on the rest, and print each log whole once all have ended
+signoff: netlist layout
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  jobs=$$([ $$name = kaycapsigma ] && echo $$(( $(JOBS) > 2 ? $(JOBS) - 1 : 1 )) || echo 1); \
+	  echo "== signoff run -j $$jobs $$config"; \
+	  signoff run -j $$jobs $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # Sweep the switch on-resistance at slow-cold and at fast-hot 1.62 V
 switch-sweep: netlist
