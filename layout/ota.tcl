@@ -3,6 +3,8 @@
 proc integrator1_ota {x0 y0} {
     set savedunits [units]
     units microns
+    set x0 [expr {round($x0 * 200) / 200.0}]
+    set y0 [expr {round($y0 * 200) / 200.0}]
 
     # Paint one rectangle on the 5 nm grid
     set rect {{layer x1 y1 x2 y2} {

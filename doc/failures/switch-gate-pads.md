@@ -13,5 +13,5 @@ unused pads towards the diffusion, where they came within 0.09 um of the
 drain and source strips.
 
 ## Fix
-Each unused pad is grown by 0.1 um away from the diffusion, to 0.031 um2 more
-than the minimum. The pad size is read from the placed device.
+Each unused pad is grown by 0.1 um away from the diffusion, to 0.102 um2.
+The pad size is read from the placed device.
