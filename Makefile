@@ -31,6 +31,7 @@ layout: $(LAYOUT)
 
 build/layout/integrator1.gds: layout/integrator1.tcl
 	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $(@D)/*.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
