@@ -755,21 +755,24 @@ proc integrator1_array {x0 y0 {anchor corner}} {
     # Connection table, top row first, one letter a unit plate
     #
     # The right half mirrors the left with P and N exchanged, so the two
-    # sides get the same wiring. Each half holds 13 P and 13 N with equal x,
-    # y and xy moments, and as many of each in flipped rows as in plain rows,
-    # so every group has its centroid at the centre and a linear gradient in
-    # x or y moves P and N alike. F and G sit beside the centre line, where
-    # their pairs are closest and their trunks shortest. A ring of dummies
-    # (D) surrounds the array.
+    # sides get the same wiring. Each half holds 15 P and 15 N with equal x
+    # and y moments, and the flipped rows hold 15 of each group in all, so
+    # every group has its centroid at the centre and a linear gradient in x or
+    # y moves P and N alike. The xy moments of P and N differ by 5 unit
+    # squares. P and N alternate along most rows and columns. F and G sit
+    # beside the centre line, where their pairs are closest and their trunks
+    # shortest, one of each in a flipped row. A ring of dummies (D) surrounds
+    # the array.
     set grid {
         DDDDDDDDDD
-        DPNPNPNPND
-        DNPNGFPNPD
-        DNNPPNNPPD
         DPPNPNPNND
-        DPNPNPNPND
+        DNNPNPNPPD
         DNPNFGPNPD
-        DPNNPNPPND
+        DPNPNPNPND
+        DNPNPNPNPD
+        DPNPGFNPND
+        DNPNPNPNPD
+        DPNPNPNPND
         DDDDDDDDDD
     }
 
@@ -1297,8 +1300,14 @@ foreach side {{SP XP} {SN XN}} {
     set routes {}
     foreach net $side {
         lassign [middle [lindex [dict get $ota $net] 0]] from top_y
-        set exits [lsort -real -index 1 [dict get $array $net]]
-        set exit [expr {$from < $centre ? [lindex $exits 0] : [lindex $exits end]}]
+        set exits [lmap t [dict get $array $net] {
+            if {([lindex $t 1] < $centre) != ($from < $centre)} continue
+            set t
+        }]
+        if {[llength $exits] != 1} {
+            error "integrator1: the array gives $net [llength $exits] exits on the OTA's side"
+        }
+        set exit [lindex $exits 0]
         lassign [middle $exit] to exit_y
         lappend routes [list $net $from $to [lindex $exit 2]]
     }

@@ -181,13 +181,14 @@ C {lab_pin.sym} 2480 200 0 0 {name=l106 lab=P2B}
 C {lab_pin.sym} 2520 230 0 1 {name=l107 lab=CMFB}
 C {lab_pin.sym} 2520 200 0 1 {name=l108 lab=VDD}
 T {M14 to M25: refresh switches at 5 um, the smallest lvt gate under 4 kOhm at slow-cold} 2000 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -420 0 0 {name=CIP[25:0] model=cap_mim_m3_1 W=13.21 L=13.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -420 0 0 {name=CIP[29:0] model=cap_mim_m3_1 W=13.21 L=13.21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -450 0 0 {name=l109 lab=SP}
 C {lab_pin.sym} 3000 -390 0 0 {name=l110 lab=OUTN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -420 0 0 {name=CIN[25:0] model=cap_mim_m3_1 W=13.21 L=13.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -420 0 0 {name=CIN[29:0] model=cap_mim_m3_1 W=13.21 L=13.21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3150 -450 0 0 {name=l111 lab=SN}
 C {lab_pin.sym} 3150 -390 0 0 {name=l112 lab=OUTP}
-T {CINT1: 26 U a side, 9.29 pF, for a1 = 2 CFB1 / CINT1 = 0.154} 3200 -440 0 0 0.2 0.2 {}
+T {CINT1: 30 U a side, 10.71 pF, for a1 = 2 CFB1 / CINT1 = 0.133, which keeps the settled
+swing of v1 at full scale within the flat range of OTA1 at fast-hot with a fifth in hand} 3200 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -250 0 0 {name=CFP[1:0] model=cap_mim_m3_1 W=13.21 L=13.21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -280 0 0 {name=l113 lab=XP}
 C {lab_pin.sym} 3000 -220 0 0 {name=l114 lab=DP}

@@ -242,13 +242,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -250 0 0 {name=CIN[1:0] model=cap_mim_m3_
 C {lab_pin.sym} 3150 -280 0 0 {name=l147 lab=SN}
 C {lab_pin.sym} 3150 -220 0 0 {name=l148 lab=OUTP}
 T {CINT2: two CS2 plates, 1.14 pF, so a2 is a ratio of equal plates} 3200 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -80 0 0 {name=CFP model=cap_mim_m3_1 W=6.48 L=6.48 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -80 0 0 {name=CFP model=cap_mim_m3_1 W=6.01 L=6.01 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -110 0 0 {name=l149 lab=XP}
 C {lab_pin.sym} 3000 -50 0 0 {name=l150 lab=DP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -80 0 0 {name=CFN model=cap_mim_m3_1 W=6.48 L=6.48 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -80 0 0 {name=CFN model=cap_mim_m3_1 W=6.01 L=6.01 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3150 -110 0 0 {name=l151 lab=XN}
 C {lab_pin.sym} 3150 -50 0 0 {name=l152 lab=DN}
-T {CFB2: 88 fF, c2 = 2 CFB2 / CINT2 = 2 a1 a2 = 0.154} 3200 -100 0 0 0.2 0.2 {}
+T {CFB2: 76 fF, c2 = 2 CFB2 / CINT2 = 2 a1 a2 = 0.133} 3200 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=M34 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 1 {name=l153 lab=VREFP}
 C {lab_pin.sym} 980 800 0 0 {name=l154 lab=P1DB}
