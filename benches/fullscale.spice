@@ -11,7 +11,7 @@ rtpol tpol_source tpol 1k
 
 xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
 
-.save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source) v(xchip.v1p) v(xchip.v1n) v(xchip.v2p) v(xchip.v2n)
+.save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source) v(settled) v(xchip.v1p) v(xchip.v1n) v(xchip.v2p) v(xchip.v2n)
 .tran 1n {(settle+count)/fclk+10n} 0 20n
 .include measure/density.spice
-.include measure/peaks.spice
+.include measure/settled.spice

@@ -1,6 +1,10 @@
 kaycapsigma first OTA gain staircase
 .include supplies.spice
 
+* Largest level a side of the staircase
+.param swing=0.3
+.csparam swing={swing}
+
 * Bias and the first integrator held in phase 2, its drains joined to its plates
 xbias vdd 0 vbn vbp bias
 xint1 vdd 0 xp xn vrefn vrefn outp outn vcm vbn vbp phase1 phase1_b phase2 phase2_b
@@ -22,7 +26,7 @@ elg lg 0 vol='v(vbp) + 0.5 * (v(outp) + v(outn)) - v(vcm)'
 rhold cmfb vbp 1T
 
 .control
-dc vid -8m 8m 0.02m
+dc vid -12m 12m 0.02m
 let vod = v(outp) - v(outn)
 .include measure/gain_staircase.spice
 .endc

@@ -38,11 +38,12 @@ that now covers it. A run that is not built yet is named as such.
      - With a1 = 0.2 a full-scale input drives v1 beyond the +-0.3 V swing.
      - serious
      - a1 = 0.154. Clipping of v2 beyond full scale is accepted.
-     - bench fullscale prints v1_peak_v and v2_peak_v. At -0.5 pF and tt the
-       peak of v1 was 0.77 V differential (about 0.39 V a side, the largest
-       instant of the window with switching transients included), above the
-       +-0.3 V a side over which the first OTA's flatness is held. It stays
-       open in signoff/pending until the settled swing is measured apart.
+     - bench fullscale prints v1_settled_v and v2_settled_v, read at the end
+       of each integrating phase, with rows v1_swing_m050 and v1_swing_p050
+       at tt. The largest settled v1 is 0.366 V a side (tt, +0.5 pF), so the
+       flatness is held over 0.44 V a side in rows ota1_flatness_swing and
+       ota1_flatness_swing_low_supply. These miss at ff_hot (0.0025, and
+       0.0030 at 1.62 V) and stay open in signoff/pending.
    * - R4
      - The finite-gain error was taken as twice its real value, which would have
        moved the +0.25 pF density by about +0.0035.

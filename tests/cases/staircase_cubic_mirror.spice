@@ -8,6 +8,7 @@ rout out 0 1k
 .control
 dc vid -8m 8m 0.02m
 let vod = v(out)
+let swing = 0.3
 .include ../../benches/measure/gain_staircase.spice
 .endc
 .end

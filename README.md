@@ -48,8 +48,10 @@ the CI run) unless the row names another command.
 | first OTA gain flatness over +-0.3 V a side | at most 0.0015 | 0.00015 | 0.00012 | 0.00029 |
 
 The supply power is judged at tt only, and the reference current is reported
-apart from it. The -0.5 pF run also printed the peak differential swing of
-the integrators, 0.77 V on v1 and 1.21 V on v2 (tt). Every figure above comes from one run of `signoff run signoff/kaycapsigma.toml`,
+apart from it. The full-scale runs also read the integrator outputs at the end
+of each integrating phase. The largest settled v1 is 0.366 V a side and v2
+0.629 V a side (tt, +0.5 pF, from `signoff sim`), and the first OTA's flatness
+over 0.44 V a side misses at ff_hot (0.0025), as doc/measurements.md records. Every figure above comes from one run of `signoff run signoff/kaycapsigma.toml`,
 made by `.ci/run` in a fresh clone, which ended in SIGNOFF OPEN with only the
 rows in signoff/pending open. The planted fault that disconnects the bias
 start-up device was caught: the bias never settled within the 80 us that the

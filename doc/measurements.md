@@ -73,3 +73,38 @@ Every size stays under the 4 kOhm limit.
 `env HOME= bash .ci/run` in a fresh clone of the repository took 1172 s
 (19.5 minutes) of wall time on 8 cores, and 134 CPU minutes. The test-mode
 bench, 15 runs of 576 cycles, takes most of it.
+
+## Settled swing at full scale
+
+The fullscale bench reads v1 and v2 once a cycle, in an 8 ns gate that ends
+3 ns before CLK rises, at the end of the integrating phase. Each figure is the
+largest settled output a side (half the differential output) over the 256
+counted cycles, on the schematic. The runs were made with
+
+    signoff sim signoff/kaycapsigma.toml fullscale --corner tt --at dcap=-0.5p,0.5p -j 2
+    signoff sim signoff/kaycapsigma.toml fullscale --corner ss_cold,ff_hot --at dcap=-0.5p,0.5p -j 2
+
+| input | corner | density | v1 a side | v2 a side |
+|---|---|---|---|---|
+| -0.5 pF | tt | 0.1524 | 0.311 V | 0.539 V |
+| -0.5 pF | ss_cold | 0.1837 | 0.295 V | 0.540 V |
+| -0.5 pF | ff_hot | 0.1211 | 0.295 V | 0.498 V |
+| +0.5 pF | tt | 0.8437 | 0.366 V | 0.629 V |
+| +0.5 pF | ss_cold | 0.8126 | 0.326 V | 0.498 V |
+| +0.5 pF | ff_hot | 0.8790 | 0.291 V | 0.521 V |
+
+The largest settled v1 is 0.366 V a side, so the first OTA's flatness is held
+over 1.2 times that, 0.44 V a side. It misses at ff_hot.
+
+| corner | flatness over 0.3 V a side | flatness over 0.44 V a side |
+|---|---|---|
+| tt | 0.00015 | 0.00071 |
+| ss_cold | 0.00012 | 0.00044 |
+| ff_hot | 0.00029 | 0.0025 |
+| ff_hot at 1.62 V | 0.00037 | 0.0030 |
+
+They were made with
+`signoff sim signoff/kaycapsigma.toml ota1_dc --corner tt,ss_cold,ff_hot --at swing=0.3,0.44`
+and the same command with `--corner ff_hot --at vdd=1.62`. At ff_hot the
+flatness stays within 0.0015 up to 0.40 V a side at 1.62 V (0.0013) and up to
+0.40 V at 1.98 V (0.0011, with 0.0016 at 0.42 V).

@@ -1,0 +1,26 @@
+# First OTA not flat over the settled swing
+
+## Failure
+Read at the end of each integrating phase, v1 reaches 0.366 V a side at
++0.5 pF and tt (schematic, `signoff sim signoff/kaycapsigma.toml fullscale
+--corner tt --at dcap=-0.5p,0.5p`), above the 0.3 V a side over which the
+first OTA's flatness was held. Over 0.44 V a side, which holds that swing
+with a fifth in hand, the flatness is 0.0025 at ff_hot and 0.0030 at ff_hot
+and 1.62 V, against at most 0.0015 (`signoff sim signoff/kaycapsigma.toml
+ota1_dc --corner ff_hot --at swing=0.44`, and with `--at vdd=1.62`).
+
+## Cause
+At the top of the staircase the low output sits at 0.46 V. At ff_hot the
+input pair needs the least gate voltage, so the tail rises to 0.37 V (0.33 V
+at tt, 0.29 V at ss_cold) and the low-side pair device keeps only 0.09 V
+across it. That is under four thermal voltages at 85 C, so the device leaves
+saturation and the secant gain at 0.44 V falls from 174 to 121. The flatness
+stays within 0.0015 up to about 0.40 V a side at ff_hot and 1.62 V and about
+0.42 V at ff_hot and 1.98 V.
+
+## Fix
+Not made yet. The swing can be lowered with a1 (a larger CINT1, which changes
+the array), or the flat range widened at the OTA (more drain headroom for the
+pair). Either way the rows ota1_flatness_swing, ota1_flatness_swing_low_supply,
+v1_swing_m050 and v1_swing_p050 must pass together, with the swing rows held
+at the flat range over 1.2.
