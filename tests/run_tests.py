@@ -15,6 +15,10 @@ CASES = HERE / "cases"
 EXPECTED = {
     "loop_margin_two_pole": {"dm_pm_deg": (62.134, 0.2), "cm_pm_deg": (67.496, 0.2)},
     "density_step": {"density": (0.734375, 0.0005), "power_uw": (90.0, 0.05), "refp_ua": (10.0, 0.01)},
+    "phases_known": {"gap_p1d_p2_ns": (13.0, 0.01), "gap_p2d_p1_ns": (10.0, 0.01), "advance_p1_ns": (9.0, 0.01),
+                     "advance_p2_ns": (7.0, 0.01)},
+    "phases_swapped": {"gap_p1d_p2_ns": (-5.0, 0.01), "gap_p2d_p1_ns": (10.0, 0.01), "advance_p1_ns": (9.0, 0.01),
+                       "advance_p2_ns": (7.0, 0.01)},
     "settled_square": {"v1_settled_v": (0.15, 0.0005), "v2_settled_v": (0.3, 0.0005)},
     "settled_square_swapped": {"v1_settled_v": (0.4, 0.0005), "v2_settled_v": (0.1, 0.0005)},
     "settle_exponential": {"settle_us": (7.824, 0.03), "final_ua": (18.0, 0.01)},
@@ -38,6 +42,7 @@ MUST_FAIL = {
     "settle_no_load": ["settle_us"],
     "staircase_short_sweep": ["flatness"],
     "staircase_no_swing": ["flatness"],
+    "phases_no_node": ["gap_p2d_p1_ns", "advance_p2_ns"],
     "settled_no_node": ["v1_settled_v", "v2_settled_v"],
     "switch_ron_missing_node": ["ron20_band_kohm"],
 }

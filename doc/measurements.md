@@ -108,3 +108,21 @@ They were made with
 and the same command with `--corner ff_hot --at vdd=1.62`. At ff_hot the
 flatness stays within 0.0015 up to 0.40 V a side at 1.62 V (0.0013) and up to
 0.40 V at 1.98 V (0.0011, with 0.0016 at 0.42 V).
+
+## Clock phases
+
+The clockgen bench drives CLK through 100 Ohm with 5 ns edges into the clock
+generator, loaded with kit transistors of the sizes of every switch gate that
+the phases drive, the comparator, and 50 fF of estimated wire on each phase.
+Each gap runs from the later closing edge of one transmission-gate phase to
+the earlier opening edge of the next, at half supply. Each advance runs from
+the later closing edge of P1 (or P2) to the earlier closing edge of P1D (or
+P2D). The figures come from the schematic, by
+`signoff sim signoff/kaycapsigma.toml clockgen --corner tt,ss_cold,ff_hot -j 2`.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gap from P1D to P2 | at least 10 ns | 18.2 ns | 25.4 ns | 14.3 ns |
+| gap from P2D to P1 | at least 10 ns | 18.2 ns | 26.8 ns | 13.7 ns |
+| advance of P1 over P1D | at least 5 ns | 10.2 ns | 14.7 ns | 7.8 ns |
+| advance of P2 over P2D | at least 5 ns | 10.7 ns | 16.5 ns | 7.7 ns |
