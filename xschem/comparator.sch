@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {StrongARM comparator with a NAND SR latch that takes the decision only while CLK and CLKDB are high} -600 -1000 0 0 0.5 0.5 {}
+T {A decision that comes after CLKDB falls is lost: the bit keeps the previous cycle's value for the whole cycle, so the DAC and the bit stream repeat the last decision and the loop must work the error off in later cycles} -600 -940 0 0 0.3 0.3 {}
 T {tail at minimum L, W=2 pulls TAIL down within the 5 ns clock edge, so the decision follows the edge} 460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l1 lab=TAIL}

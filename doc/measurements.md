@@ -126,3 +126,23 @@ P2D). The figures come from the schematic, by
 | gap from P2D to P1 | at least 10 ns | 18.2 ns | 26.8 ns | 13.7 ns |
 | advance of P1 over P1D | at least 5 ns | 10.2 ns | 14.7 ns | 7.8 ns |
 | advance of P2 over P2D | at least 5 ns | 10.7 ns | 16.5 ns | 7.7 ns |
+
+## Comparator decision window
+
+The comparator bench drives the comparator through 35 kOhm with 0.79 pF to
+ground on each input, which stands for the second integrator's output in
+phase 1. Those values are the largest of an ac run of the modulator core held
+in phase 1 (33 to 35 kOhm a side below 1 MHz, 2.0 to 2.4 kOhm at 100 MHz at
+the three corners). That run is not kept as a bench. The clocks come from the
+clock generator with the loads of the clockgen bench, and BIT and BITB drive
+the kit transistors of the DAC decode and the bit-stream buffer. The inputs
+are 10 mV and 0.2 mV of both signs, each 0.2 mV decision after a 10 mV one of
+the other sign. The figure is the least time from a decision (the later of
+BIT and BITB at half supply) to the fall of P1DB, which closes the SR latch,
+from the schematic, by
+`signoff sim signoff/kaycapsigma.toml comparator --corner tt,ss_cold,ff_hot -j 2`.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| time left in the window, 10 mV | at least 2 ns | 14.8 ns | 22.0 ns | 10.9 ns |
+| time left in the window, 0.2 mV | at least 2 ns | 14.6 ns | 21.4 ns | 10.8 ns |
