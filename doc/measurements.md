@@ -73,3 +73,76 @@ Every size stays under the 4 kOhm limit.
 `env HOME= bash .ci/run` in a fresh clone of the repository took 1172 s
 (19.5 minutes) of wall time on 8 cores, and 134 CPU minutes. The test-mode
 bench, 15 runs of 576 cycles, takes most of it.
+
+## Settled swing at full scale
+
+The fullscale bench reads v1 and v2 once a cycle, in an 8 ns gate that ends
+3 ns before CLK rises, at the end of the integrating phase. Each figure is the
+largest settled output a side (half the differential output) over the 256
+counted cycles, on the schematic. The runs were made with
+
+    signoff sim signoff/kaycapsigma.toml fullscale --corner tt --at dcap=-0.5p,0.5p -j 2
+    signoff sim signoff/kaycapsigma.toml fullscale --corner ss_cold,ff_hot --at dcap=-0.5p,0.5p -j 2
+
+| input | corner | density | v1 a side | v2 a side |
+|---|---|---|---|---|
+| -0.5 pF | tt | 0.1524 | 0.311 V | 0.539 V |
+| -0.5 pF | ss_cold | 0.1837 | 0.295 V | 0.540 V |
+| -0.5 pF | ff_hot | 0.1211 | 0.295 V | 0.498 V |
+| +0.5 pF | tt | 0.8437 | 0.366 V | 0.629 V |
+| +0.5 pF | ss_cold | 0.8126 | 0.326 V | 0.498 V |
+| +0.5 pF | ff_hot | 0.8790 | 0.291 V | 0.521 V |
+
+The largest settled v1 is 0.366 V a side, so the first OTA's flatness is held
+over 1.2 times that, 0.44 V a side. It misses at ff_hot.
+
+| corner | flatness over 0.3 V a side | flatness over 0.44 V a side |
+|---|---|---|
+| tt | 0.00015 | 0.00071 |
+| ss_cold | 0.00012 | 0.00044 |
+| ff_hot | 0.00029 | 0.0025 |
+| ff_hot at 1.62 V | 0.00037 | 0.0030 |
+
+They were made with
+`signoff sim signoff/kaycapsigma.toml ota1_dc --corner tt,ss_cold,ff_hot --at swing=0.3,0.44`
+and the same command with `--corner ff_hot --at vdd=1.62`. At ff_hot the
+flatness stays within 0.0015 up to 0.40 V a side at 1.62 V (0.0013) and up to
+0.40 V at 1.98 V (0.0011, with 0.0016 at 0.42 V).
+
+## Clock phases
+
+The clockgen bench drives CLK through 100 Ohm with 5 ns edges into the clock
+generator, loaded with kit transistors of the sizes of every switch gate that
+the phases drive, the comparator, and 50 fF of estimated wire on each phase.
+Each gap runs from the later closing edge of one transmission-gate phase to
+the earlier opening edge of the next, at half supply. Each advance runs from
+the later closing edge of P1 (or P2) to the earlier closing edge of P1D (or
+P2D). The figures come from the schematic, by
+`signoff sim signoff/kaycapsigma.toml clockgen --corner tt,ss_cold,ff_hot -j 2`.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gap from P1D to P2 | at least 10 ns | 18.2 ns | 25.4 ns | 14.3 ns |
+| gap from P2D to P1 | at least 10 ns | 18.2 ns | 26.8 ns | 13.7 ns |
+| advance of P1 over P1D | at least 5 ns | 10.2 ns | 14.7 ns | 7.8 ns |
+| advance of P2 over P2D | at least 5 ns | 10.7 ns | 16.5 ns | 7.7 ns |
+
+## Comparator decision window
+
+The comparator bench drives the comparator through 35 kOhm with 0.79 pF to
+ground on each input, which stands for the second integrator's output in
+phase 1. Those values are the largest of an ac run of the modulator core held
+in phase 1 (33 to 35 kOhm a side below 1 MHz, 2.0 to 2.4 kOhm at 100 MHz at
+the three corners). That run is not kept as a bench. The clocks come from the
+clock generator with the loads of the clockgen bench, and BIT and BITB drive
+the kit transistors of the DAC decode and the bit-stream buffer. The inputs
+are 10 mV and 0.2 mV of both signs, each 0.2 mV decision after a 10 mV one of
+the other sign. The figure is the least time from a decision (the later of
+BIT and BITB at half supply) to the fall of P1DB, which closes the SR latch,
+from the schematic, by
+`signoff sim signoff/kaycapsigma.toml comparator --corner tt,ss_cold,ff_hot -j 2`.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| time left in the window, 10 mV | at least 2 ns | 14.8 ns | 22.0 ns | 10.9 ns |
+| time left in the window, 0.2 mV | at least 2 ns | 14.6 ns | 21.4 ns | 10.8 ns |
