@@ -42,12 +42,20 @@ MUST_FAIL = {
     "loop_margin_missing_source": ["dm_pm_deg", "cm_pm_deg"],
     "density_no_pin": ["density"],
     "decision_no_node": ["decision_left_ns"],
+    "decision_glitch": ["left_c7_ns", "decision_left_ns"],
     "settle_no_load": ["settle_us"],
     "staircase_short_sweep": ["flatness"],
     "staircase_no_swing": ["flatness"],
     "phases_no_node": ["gap_p2d_p1_ns", "advance_p2_ns"],
     "settled_no_node": ["v1_settled_v", "v2_settled_v"],
     "switch_ron_missing_node": ["ron20_band_kohm"],
+}
+
+# Cases that fail today and stay in, each with the reason. They are run and
+# printed every time, but do not fail the run.
+LISTED_MISSES = {
+    "decision_glitch": "the decision measure takes the first crossing of BIT and BITB in each cycle, "
+                       "so a bit that changes back after the window closes still reads as in time",
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -72,8 +80,19 @@ def errors(log):
     return [line for line in log.splitlines() if re.search(r"(?i)\berror\b|failed", line)]
 
 
+def report(results, name, ok, detail):
+    """Print one check, as a pass, a listed miss or a failure."""
+    if name in LISTED_MISSES:
+        word = "pass" if ok else "miss"
+        note = " (listed as a miss, but it passes now)" if ok else f" (listed miss: {LISTED_MISSES[name]})"
+    else:
+        word, note = ("pass" if ok else "FAIL"), ""
+    results.append((name, word))
+    print(f"{word}  {name}: {detail}{note}", flush=True)
+
+
 def main():
-    failures = 0
+    results = []
     with tempfile.TemporaryDirectory() as init_dir:
         Path(init_dir, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
 
@@ -84,8 +103,7 @@ def main():
             for figure, (value, tolerance) in wanted.items():
                 got = found.get(figure)
                 ok = got is not None and abs(got - value) <= tolerance and not errors(log)
-                failures += not ok
-                print(f"{'pass' if ok else 'FAIL'}  {name}: {figure} = {got} (expected {value} +- {tolerance})", flush=True)
+                report(results, name, ok, f"{figure} = {got} (expected {value} +- {tolerance})")
 
         # Check that broken inputs fail
         for name, absent in MUST_FAIL.items():
@@ -93,12 +111,25 @@ def main():
             found = figures(log)
             printed = [figure for figure in absent if figure in found]
             ok = not printed and bool(errors(log))
-            failures += not ok
-            detail = f"printed {printed}" if printed else (errors(log) or ["no error reported"])[0].strip()
-            print(f"{'pass' if ok else 'FAIL'}  {name}: fails as it must ({detail})", flush=True)
+            if ok:
+                detail = f"fails as it must ({errors(log)[0].strip()})"
+            elif printed:
+                detail = f"must fail, but printed {printed}"
+            else:
+                detail = "must fail, but reported no error"
+            report(results, name, ok, detail)
 
-    print(f"{failures} measurement test(s) failed" if failures else "all measurement tests passed")
-    return 1 if failures else 0
+    # Count the checks, with the listed misses apart
+    passed = sum(word == "pass" for _, word in results)
+    failed = sum(word == "FAIL" for _, word in results)
+    missed = sorted({name for name, word in results if word == "miss"})
+    unrun = sorted(set(LISTED_MISSES) - {name for name, _ in results})
+    if unrun:
+        print(f"listed misses that were not run: {', '.join(unrun)}")
+        failed += len(unrun)
+    print(f"listed misses: {len(missed)} ({', '.join(missed) or 'none'})")
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
