@@ -7,15 +7,19 @@ CONFIG := signoff/kaycapsigma.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist run test check signoff switch-sweep clean
+.PHONY: all setup netlist run test check signoff switch-sweep clean
 
 all: netlist
+
+# Install the tools that are missing, on a fresh machine too
+setup:
+	@bash scripts/setup.sh
 
 netlist: $(NETLISTS)
 
 # Netlist each leaf cell as a subcircuit. Runs that start together need the
 # undo buffer in memory, and xschem wants its own folder under HOME.
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch | setup
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(@D) -N $(@F) $<
@@ -26,7 +30,7 @@ run: netlist
 	signoff sim $(CONFIG) modulator --corner tt
 
 # Run the measurement tests
-test:
+test: setup
 	python3 tests/run_tests.py
 
 # Build, test, and sign off every configuration

@@ -60,10 +60,14 @@ on-resistance sweep are in doc/measurements.md.
 
 ## Quick start
 
-You need the SKY130 PDK in `$PDK_ROOT`, xschem, ngspice 45, Python 3 and the
-sign-off tool `signoff`, which judges every figure against the locked limits.
-Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand
-in signoff/pending, the last line reads `SIGNOFF OPEN` at best.
+You need the SKY130 PDK in `$PDK_ROOT` and the sign-off tool `signoff`, which
+judges every figure against the locked limits. Both commands below first run
+scripts/setup.sh, as CI does, which installs whatever is missing of make,
+patch, Python 3, ngspice and xschem from Debian's packages (as root or through
+sudo). The benches were run with ngspice 45, and Debian 13 serves ngspice 44.2
+where no ngspice is installed. Only a run whose last line is `SIGNOFF PASS` is
+signed off. While items stand in signoff/pending, the last line reads
+`SIGNOFF OPEN` at best.
 
 Run the whole modulator at the typical corner; it prints the density and the
 supply power:
@@ -97,5 +101,6 @@ what CI runs (about 20 minutes on 8 cores):
 | spice/modulator.spice | the hand-written top level |
 | benches/ | ngspice decks, one a sign-off bench, with the shared measurements in benches/measure |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | measurement tests with known answers and the planted fault |
+| tests/ | measurement tests with known answers, listed misses and the planted fault |
+| scripts/setup.sh | the tool set-up that make and CI share |
 | doc/ | datasheet, design review, measurements and the notes on design failures |
