@@ -7,7 +7,7 @@ CONFIG := signoff/kaycapsigma.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlist run test check signoff switch-sweep clean
+.PHONY: all setup netlist run test check signoff switch-sweep crossings clean
 
 all: netlist
 
@@ -46,6 +46,19 @@ signoff: netlist
 switch-sweep: netlist
 	signoff sim $(CONFIG) switch_ron --corner ss_cold
 	signoff sim $(CONFIG) switch_ron --corner ff_hot --at vdd=1.62
+
+# Run each block's shortest bench and the modulator at the crossings of the
+# specification's ranges, outside CI, and write doc/crossings.md from the run
+CROSSING_CORNERS := ss_hot_low_vdd,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := modulator bias_startup clockgen comparator switch_ron ota1_dc ota1_loop ota2_loop
+CROSSING_RUN := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2
+crossings: netlist
+	$(CROSSING_RUN) --out build/signoff/crossings > build/crossings.log 2>&1; echo $$? > build/crossings.status
+	cat build/crossings.log
+	python3 crossings/report.py --command "$(CROSSING_RUN)" --status $$(cat build/crossings.status) \
+	  --out build/signoff/crossings --log build/crossings.log > build/crossings.md
+	mv build/crossings.md doc/crossings.md
+	@exit $$(cat build/crossings.status)
 
 clean:
 	rm -rf build

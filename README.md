@@ -79,6 +79,13 @@ what CI runs (about 20 minutes on 8 cores):
 
     make check
 
+Run each block's shortest bench and the modulator at the crossings of the
+specification's ranges (slow and fast transistors against the other end of
+the passives, supply or temperature), outside CI, and write doc/crossings.md
+from the run (about 15 minutes on 2 cores):
+
+    make crossings
+
 ## Pins
 
 | pin | level | function |
@@ -102,5 +109,6 @@ what CI runs (about 20 minutes on 8 cores):
 | benches/ | ngspice decks, one a sign-off bench, with the shared measurements in benches/measure |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | tests/ | measurement tests with known answers, listed misses and the planted fault |
+| crossings/ | the configuration of the crossing corners and the script that writes doc/crossings.md |
 | scripts/setup.sh | the tool set-up that make and CI share |
 | doc/ | datasheet, design review, measurements and the notes on design failures |

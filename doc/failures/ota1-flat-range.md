@@ -16,11 +16,13 @@ at tt, 0.29 V at ss_cold) and the low-side pair device keeps only 0.09 V
 across it. That is under four thermal voltages at 85 C, so the device leaves
 saturation and the secant gain at 0.44 V falls from 174 to 121. The flatness
 stays within 0.0015 up to about 0.40 V a side at ff_hot and 1.62 V and about
-0.42 V at ff_hot and 1.98 V.
+0.42 V at ff_hot and 1.98 V. At the crossings that `make crossings` runs it
+is 0.0020 with slow transistors at 85 C and 1.62 V, and 0.0034 (0.0038 at
+1.62 V) with fast transistors and high resistors and capacitors at 85 C.
 
 ## Fix
 Not made yet. The swing can be lowered with a1 (a larger CINT1, which changes
 the array), or the flat range widened at the OTA (more drain headroom for the
-pair). Either way the rows ota1_flatness_swing, ota1_flatness_swing_low_supply,
-v1_swing_m050 and v1_swing_p050 must pass together, with the swing rows held
-at the flat range over 1.2.
+pair). Either way the rows ota1_flatness_swing, ota1_flatness_swing_hot,
+ota1_flatness_swing_low_supply, v1_swing_m050 and v1_swing_p050 must pass
+together, with the swing rows held at the flat range over 1.2.
