@@ -8,15 +8,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout picture run test check signoff switch-sweep clean
+.PHONY: all setup netlist layout picture run test check signoff switch-sweep crossings clean
 
 all: netlist layout
+
+# Install the tools that are missing, on a fresh machine too
+setup:
+	@bash scripts/setup.sh
 
 netlist: $(NETLISTS)
 
 # Netlist each leaf cell as a subcircuit. Runs that start together need the
 # undo buffer in memory, and xschem wants its own folder under HOME.
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch | setup
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(@D) -N $(@F) $<
@@ -29,7 +33,7 @@ LAYOUT := build/layout/integrator1.gds
 
 layout: $(LAYOUT)
 
-build/layout/integrator1.gds: layout/integrator1.tcl
+build/layout/integrator1.gds: layout/integrator1.tcl | setup
 	@mkdir -p $(@D)
 	rm -f $(@D)/*.mag $(@D)/*.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl < /dev/null
@@ -46,7 +50,7 @@ run: netlist layout
 	signoff sim $(CONFIG) modulator --corner tt
 
 # Run the measurement tests
-test:
+test: setup
 	python3 tests/run_tests.py
 
 # Build, test, and sign off every configuration
@@ -73,6 +77,19 @@ signoff: netlist layout
 switch-sweep: netlist
 	signoff sim $(CONFIG) switch_ron --corner ss_cold
 	signoff sim $(CONFIG) switch_ron --corner ff_hot --at vdd=1.62
+
+# Run each block's shortest bench and the modulator at the crossings of the
+# specification's ranges, outside CI, and write doc/crossings.md from the run
+CROSSING_CORNERS := ss_hot_low_vdd,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := modulator bias_startup clockgen comparator switch_ron ota1_dc ota1_loop ota2_loop
+CROSSING_RUN := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS)
+crossings: netlist layout
+	$(CROSSING_RUN) --out build/signoff/crossings > build/crossings.log 2>&1; echo $$? > build/crossings.status
+	cat build/crossings.log
+	python3 crossings/report.py --command "$(CROSSING_RUN)" --status $$(cat build/crossings.status) \
+	  --out build/signoff/crossings --log build/crossings.log > build/crossings.md
+	mv build/crossings.md doc/crossings.md
+	@exit $$(cat build/crossings.status)
 
 clean:
 	rm -rf build

@@ -755,8 +755,8 @@ proc integrator1_array {x0 y0 {anchor corner}} {
     # Connection table, top row first, one letter a unit plate
     #
     # The right half mirrors the left with P and N exchanged, so the two
-    # sides get the same wiring. Each half holds 15 P and 15 N with equal x
-    # and y moments, and the flipped rows hold 15 of each group in all, so
+    # sides get the same wiring. Each half holds 19 P and 19 N with equal x
+    # and y moments, and the flipped rows hold 19 of each group in all, so
     # every group has its centroid at the centre and a linear gradient in x or
     # y moves P and N alike. The xy moments of P and N differ by 5 unit
     # squares. P and N alternate along most rows and columns. F and G sit
@@ -765,11 +765,13 @@ proc integrator1_array {x0 y0 {anchor corner}} {
     # the array.
     set grid {
         DDDDDDDDDD
-        DPPNPNPNND
-        DNNPNPNPPD
-        DNPNFGPNPD
-        DPNPNPNPND
         DNPNPNPNPD
+        DPNPNPNPND
+        DNPNFGPNPD
+        DPPPNPNNND
+        DNPNPNPNPD
+        DPNPNPNPND
+        DNNNPNPPPD
         DPNPGFNPND
         DNPNPNPNPD
         DPNPNPNPND

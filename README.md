@@ -60,10 +60,14 @@ on-resistance sweep are in doc/measurements.md.
 
 ## Quick start
 
-You need the SKY130 PDK in `$PDK_ROOT`, xschem, ngspice 45, Python 3 and the
-sign-off tool `signoff`, which judges every figure against the locked limits.
-Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand
-in signoff/pending, the last line reads `SIGNOFF OPEN` at best.
+You need the SKY130 PDK in `$PDK_ROOT` and the sign-off tool `signoff`, which
+judges every figure against the locked limits. Both commands below first run
+scripts/setup.sh, as CI does, which installs whatever is missing of make,
+patch, Python 3, ngspice and xschem from Debian's packages (as root or through
+sudo). The benches were run with ngspice 45, and Debian 13 serves ngspice 44.2
+where no ngspice is installed. Only a run whose last line is `SIGNOFF PASS` is
+signed off. While items stand in signoff/pending, the last line reads
+`SIGNOFF OPEN` at best.
 
 Run the whole modulator at the typical corner; it prints the density and the
 supply power:
@@ -74,6 +78,13 @@ Run the measurement tests and `signoff run` on every configuration, which is
 what CI runs (about 20 minutes on 8 cores):
 
     make check
+
+Run each block's shortest bench and the modulator at the crossings of the
+specification's ranges (slow and fast transistors against the other end of
+the passives, supply or temperature), outside CI, and write doc/crossings.md
+from the run (about 15 minutes on 2 cores):
+
+    make crossings
 
 ## Pins
 
@@ -97,5 +108,7 @@ what CI runs (about 20 minutes on 8 cores):
 | spice/modulator.spice | the hand-written top level |
 | benches/ | ngspice decks, one a sign-off bench, with the shared measurements in benches/measure |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | measurement tests with known answers and the planted fault |
+| tests/ | measurement tests with known answers, listed misses and the planted fault |
+| crossings/ | the configuration of the crossing corners and the script that writes doc/crossings.md |
+| scripts/setup.sh | the tool set-up that make and CI share |
 | doc/ | datasheet, design review, measurements and the notes on design failures |
