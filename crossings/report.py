@@ -41,6 +41,14 @@ def rows(config):
     return found
 
 
+def drawn(config):
+    """List the cells that have a layout, through the includes."""
+    data = tomllib.loads(config.read_text())
+    found = drawn(ROOT / data["include"]) if "include" in data else []
+    found += [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--command", required=True, help="the command that made the run")
@@ -66,6 +74,14 @@ def main():
         by_row.setdefault(key, {})[corner] = value["value"]
     about = dict(rows(CONFIG))
 
+    # Say which cells are extracted
+    layouts = drawn(CONFIG)
+    if layouts:
+        source = (f"The drawn cells ({', '.join(layouts)}) are simulated from their extracted layout "
+                  "(capacitance only) and every other cell from its schematic.")
+    else:
+        source = "Every figure comes from the schematics."
+
     # Write the header and the corners
     out = [
         "# Crossings",
@@ -77,8 +93,9 @@ def main():
         "",
         f"and it ended with exit status {args.status}"
         + (", because a row missed or gave no value." if args.status else "."),
-        "Every figure comes from the schematic. The corners cross the ends of the",
-        "specification's ranges of process, passives, supply and temperature.",
+        source,
+        "The corners cross the ends of the specification's ranges of process,",
+        "passives, supply and temperature.",
         "",
         "| corner | transistors | resistors | capacitors | supply | temperature |",
         "|---|---|---|---|---|---|",

@@ -21,9 +21,10 @@ that now covers it. A run that is not built yet is named as such.
        side gives HD3 of -67 to -76 dBc at -6 dBFS, because v1 carries the
        signal and the change of 1/A over its swing reaches the input unshaped.
      - serious
-     - a1 lowered to 0.154 (CINT1 = 26 U). The gain is bounded by its flatness,
-       abs(1/A(v) - 1/A(0)) <= 0.0015 over +-0.3 V a side, with at least 40 dB
-       at zero output.
+     - a1 lowered to 0.154 (CINT1 = 26 U), and later to 0.105 (see R3). The
+       gain is bounded by its flatness, abs(1/A(v) - 1/A(0)) <= 0.0015 over
+       +-0.3 V a side, and now over the settled swing, with at least 40 dB at
+       zero output.
      - bench ota1_dc at every corner (gain and flatness). Rows sndr and thd wait
        for the model.
    * - R2
@@ -37,13 +38,16 @@ that now covers it. A run that is not built yet is named as such.
    * - R3
      - With a1 = 0.2 a full-scale input drives v1 beyond the +-0.3 V swing.
      - serious
-     - a1 = 0.154. Clipping of v2 beyond full scale is accepted.
-     - bench fullscale prints v1_settled_v and v2_settled_v, read at the end
-       of each integrating phase, with rows v1_swing_m050 and v1_swing_p050
-       at tt. The largest settled v1 is 0.366 V a side (tt, +0.5 pF), so the
-       flatness is held over 0.44 V a side in rows ota1_flatness_swing and
-       ota1_flatness_swing_low_supply. These miss at ff_hot (0.0025, and
-       0.0030 at 1.62 V) and stay open in signoff/pending.
+     - a1 = 0.154 in the plan. Read at the end of each integrating phase, v1
+       still reached 0.366 V a side at full scale, and the first OTA stays
+       flat only to about 0.40 V a side at fast-hot, so a1 was lowered to
+       0.105 (CINT1 = 38 U, CFB2 = 60 fF). Clipping of v2 beyond full scale
+       is accepted.
+     - bench fullscale prints v1_settled_v and v2_settled_v, with rows
+       v1_swing_m050 and v1_swing_p050 (at most 0.30 V) at tt, and rows
+       ota1_flatness_swing, ota1_flatness_swing_low_supply and
+       ota1_flatness_swing_hot hold the flatness over 0.36 V a side, 1.2
+       times the largest settled v1 of the three corners (0.286 V).
    * - R4
      - The finite-gain error was taken as twice its real value, which would have
        moved the +0.25 pF density by about +0.0035.
@@ -102,10 +106,62 @@ that now covers it. A run that is not built yet is named as such.
      - The MIM area counted plates only.
      - minor
      - recomputed with spacing and a dummy ring, about 26,000 um2.
-     - not built yet: the area of the drawn first integrator.
+     - integrator1.area_um2 of the drawn first integrator, 58,523 um2 in all
+       with 76 plates of CINT1, the OTA and its switches.
    * - R12
      - TEST isolates the 3 pF pins and raises beta, so the loop crosses over
        about 1.5 times higher.
      - minor
      - The loop benches measure normal and TEST mode and keep the worse margin.
      - rows ota1_pm, ota1_cm_pm, ota2_pm and ota2_cm_pm.
+
+Review of the layout work
+-------------------------
+
+The orders for the drawn first integrator and for the model were reviewed in
+the same way before the work began. The rows below are the findings that
+concern the drawn first integrator, the crossings and the CI time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - A configuration of the drawn first integrator that lists it alone gives
+       its loop bench no bias cell, so an ideal bias would set the OTA
+       current a fifth to a third off at the extreme corners, and the
+       margin would be judged at another gm than ota1_pm.
+     - serious
+     - The loop fixture runs on the real bias schematic, and loads the first
+       integrator as the modulator does in phase 2: kit MIM plates for CCM
+       and the test pair with their drives, the sensor pins, the DAC stacks
+       and the second integrator's open sampling gates. Listed as a cell
+       with no layout, the bias leaves the row unmet in signoff, so the
+       bench includes its netlist (a 'tool:' row in signoff/pending).
+     - row integrator1_pm at every corner in signoff/integrator1.toml,
+       beside ota1_pm on the same extracted layout.
+   * - L3
+     - CI already ran 134 CPU minutes one configuration after another, and
+       the extracted first integrator, the new benches and later the model
+       would pass 30 minutes on 8 cores and 200 CPU minutes in all.
+     - serious
+     - The configurations run side by side. The extraction lists every finger
+       as a device, which made a 288-cycle run 56 % slower, so the solver was
+       changed to KLU and the integration to the trapezoidal rule after runs
+       that compared counts and bit changes (doc/measurements.md).
+     - the CPU table and the CI wall time in doc/measurements.md.
+   * - L4
+     - A crossing that fails cannot become a row, because adding a corner
+       runs every locked row there.
+     - serious
+     - The crossings are a configuration outside signoff/ run by make
+       crossings. A crossing that differs from a corner only in supply or
+       temperature becomes a row with at on that corner; a crossing of
+       passives is listed in signoff/pending with its figure.
+     - doc/crossings.md; rows ota1_flatness_swing_low_supply (ff_hot at
+       1.62 V) and ota1_flatness_swing_hot (ss_cold at 85 C).

@@ -21,8 +21,14 @@ is 0.0020 with slow transistors at 85 C and 1.62 V, and 0.0034 (0.0038 at
 1.62 V) with fast transistors and high resistors and capacitors at 85 C.
 
 ## Fix
-Not made yet. The swing can be lowered with a1 (a larger CINT1, which changes
-the array), or the flat range widened at the OTA (more drain headroom for the
-pair). Either way the rows ota1_flatness_swing, ota1_flatness_swing_hot,
-ota1_flatness_swing_low_supply, v1_swing_m050 and v1_swing_p050 must pass
-together, with the swing rows held at the flat range over 1.2.
+The swing was lowered with a1, because the OTA's flat range is bound by the
+pair's drain headroom at fast-hot. CINT1 went from 26 U to 38 U a side
+(a1 = 0.105), and CFB2 from 88 fF to 60 fF to keep c2 = 2 a1 a2. A first
+step to 30 U brought the largest settled v1 to 0.329 V a side (ss_cold,
++0.5 pF), which left only 1 % below the 0.40 V flat range at fast-hot and
+1.62 V, so it was taken further. With 38 U the largest settled v1 over the
+three corners is 0.286 V a side (tt, -0.5 pF), on the extracted first
+integrator (`signoff sim signoff/kaycapsigma.toml fullscale --corner
+tt,ss_cold,ff_hot --at dcap=-0.5p,0.5p`). The flatness is now held over
+0.36 V a side, 1.26 times that, where it reads at most 0.0008 at every corner
+and crossing. The swing rows hold v1 at 0.30 V, the flat range over 1.2.
