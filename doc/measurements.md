@@ -1,11 +1,15 @@
 # Measurements
 
-These figures come from the schematic of every block. Each one names the
-command that made it.
+These figures come from the schematic of every block, with the first
+integrator extracted from its layout where a section says so. Each one names
+the command that made it.
 
 ## Size
 
-The whole modulator holds 221 MOSFETs, within the budget of 300.
+The whole modulator holds 221 MOSFETs in its schematics, within the budget of
+300. The extracted first integrator lists every finger as a device, with its
+dummies, so the simulated modulator holds 290 MOSFETs (94 of them in the
+first integrator, against 25 in its schematic).
 
 | cell | MOSFETs |
 |---|---|
@@ -27,22 +31,10 @@ and the six transistors of the kit's buf_2 netlist were added by hand.
 ## Simulation time
 
 One 288-cycle run of the modulator bench (32 settling cycles and 256 counted
-ones) takes more CPU time than the budget of 3 CPU minutes.
-
-| corner | CPU time | time points | points a cycle |
-|---|---|---|---|
-| tt | 245 s | 78,195 | 272 |
-| ss_cold | 217 s | 74,984 | 260 |
-
-Each deck was written by
-`signoff sim signoff/kaycapsigma.toml modulator fullscale -j 8` and then run
-alone on an idle AMD EPYC core, with the project's ngspice settings (one
-thread), as `/usr/bin/time -f "%U" ngspice -b run.sp`. The CPU time is the user
-time, and ngspice's own "Total analysis time" agrees within 0.1 s.
-
-A larger largest time step was tried at tt to reach the budget. It saved up to
-a fifth of the time and moved the density by up to 2 counts, so the benches
-keep 20 ns.
+ones) had a budget of 3 CPU minutes, which the first circuit missed with
+245 s at tt and 217 s at ss_cold (gear integration, the Sparse solver,
+reltol=1e-3, 20 ns largest step). The earlier attempts with a larger time step
+moved the density by up to 2 counts and were not kept:
 
 | largest step | CPU time | density at +0.25 pF |
 |---|---|---|
@@ -51,8 +43,46 @@ keep 20 ns.
 | 80 ns | 197 s | 0.6723 |
 | 160 ns | 197 s | 0.6772 |
 
-The test-mode bench runs two polarities, 576 cycles, in about 500 CPU seconds.
-The budget stays open in signoff/pending.
+The attempts below were made on the tt deck that `signoff sim
+signoff/kaycapsigma.toml modulator --corner tt` writes, run as
+`/usr/bin/time -f %U ngspice -b run.sp` with one thread, and with the bit and
+P1 saved (`ngspice -b -r`). A bit change counts as outside a decision when it
+lies more than 5 ns before or 40 ns after P1 crosses half supply; the
+comparator fires about 5 ns before that crossing. Runs made side by side are
+compared with each other only, because the CPU time of the same deck moved by
+up to a tenth with the load of the machine.
+
+| netlist | integration and solver | CPU time | ones of 256 | bit changes outside a decision |
+|---|---|---|---|---|
+| schematic, a1 = 0.154 | gear, Sparse | 246.5 s | 171 | not read |
+| schematic, a1 = 0.154 | gear, KLU | 191.3 s | 171 | 0 |
+| schematic, a1 = 0.154 | gear, KLU, chgtol=1e-13 | 251.6 s (loaded machine) | 172 | 0 |
+| extracted first integrator, a1 = 0.105 | gear, KLU | 298.2 s alone | 171 | not read |
+| the same, four side by side | gear, KLU | 267.4 s | 171 | 0 |
+| the same, four side by side | gear, KLU, bypass=1 | 212.4 s | 172 | 0 |
+| the same, four side by side | trapezoidal, KLU | 162.2 s | 172 | 0 |
+| the same, four side by side | trapezoidal, KLU, bypass=1 | 133.7 s | 171 | 7, mid-phase |
+
+KLU took a fifth off with the same count, so it was kept. A larger charge
+tolerance (chgtol=1e-13) took a third off a 40-cycle run, but the charge
+tolerance was one of the settings that the bit's numerical jumps followed in
+doc/failures/comparator-late-flip.md, so it was not kept. The extraction
+lists every finger as a device, which added 31 % to the time of each point
+(the same 10,678 accepted points in a 40-cycle run, 25.2 s of device
+evaluation against 19.3 s). Device bypass takes a fifth off. The
+trapezoidal rule needs 30 % fewer points, because Gear rejected 29 % of its
+points at the switching edges, and took two fifths off with the count
+unchanged and no bit change outside a decision. Together with bypass it
+toggled the bit seven times in the middle of one phase 1, so that pair is
+not used.
+
+The trapezoidal rule with KLU was then run on the whole test-mode row, the
+run that had shown the numerical bit jumps before, with 5 mismatch samples at
+each corner, and on the clock and comparator benches (`signoff sim
+signoff/kaycapsigma.toml testmode comparator clockgen --corner
+tt,ss_cold,ff_hot --samples 5`). Every sample stayed inside both windows, and
+the project's configuration now uses it. The CPU table below gives the time
+of each bench in the CI run.
 
 ## Switch on-resistance
 
