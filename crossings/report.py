@@ -106,7 +106,9 @@ def main():
 
     # Write one line a row and setting
     out += ["", "## Rows", "",
-            "Each status is signoff's own, over the crossings only.", "",
+            "Each status is signoff's own, over the crossings only. signoff sim words each",
+            "status as \"on the schematic\", though its log names only the other cells as",
+            "schematics.", "",
             "| row | setting | limit | " + " | ".join(names) + " | status |",
             "|---|---|---|" + "---|" * len(names) + "---|"]
     for (row, setting), by_corner in by_row.items():

@@ -9,9 +9,11 @@ switches in an on-chip capacitor pair, so that a tester can read two known
 densities with no sensor attached.
 
 This release holds the whole modulator at transistor level, judged at every
-corner on its schematic. It is not signed off yet: the sign-off ends in
-SIGNOFF OPEN while the items in signoff/pending stand. The real-number model, the sinc-cubed decimator and
-the drawn first integrator are not built yet; signoff/pending lists them.
+corner, with its first integrator drawn in Magic, checked by DRC and LVS, and
+simulated from its extraction in every row. It is not signed off yet: the
+sign-off of the modulator ends in SIGNOFF OPEN while the items in
+signoff/pending stand. The real-number model and the sinc-cubed decimator are
+not built yet; signoff/pending lists them.
 
 ```
         VREFP VREFN VCM                                 bias --> VBN VBP
@@ -63,26 +65,33 @@ on-resistance sweep are in doc/measurements.md.
 You need the SKY130 PDK in `$PDK_ROOT` and the sign-off tool `signoff`, which
 judges every figure against the locked limits. Both commands below first run
 scripts/setup.sh, as CI does, which installs whatever is missing of make,
-patch, Python 3, ngspice and xschem from Debian's packages (as root or through
-sudo). The benches were run with ngspice 45, and Debian 13 serves ngspice 44.2
-where no ngspice is installed. Only a run whose last line is `SIGNOFF PASS` is
-signed off. While items stand in signoff/pending, the last line reads
-`SIGNOFF OPEN` at best.
+patch, Python 3, ngspice, xschem and Magic from Debian's packages (as root or
+through sudo). The benches were run with ngspice 45, and Debian 13 serves
+ngspice 44.2 where no ngspice is installed. Only a run whose last line is
+`SIGNOFF PASS` is signed off. While items stand in signoff/pending, the last
+line reads `SIGNOFF OPEN` at best.
 
 Run the whole modulator at the typical corner; it prints the density and the
 supply power:
 
     make run
 
-Run the measurement tests and `signoff run` on every configuration, which is
-what CI runs (about 20 minutes on 8 cores):
+Run the measurement tests and `signoff run` on every configuration side by
+side, which is what CI runs:
 
     make check
+
+Draw the first integrator into build/layout (make run and make check do this
+first), and render doc/integrator1_layout.png from it with KLayout's Python
+module (`$PYTHON_EXE`):
+
+    make layout
+    make picture
 
 Run each block's shortest bench and the modulator at the crossings of the
 specification's ranges (slow and fast transistors against the other end of
 the passives, supply or temperature), outside CI, and write doc/crossings.md
-from the run (about 15 minutes on 2 cores):
+from the run:
 
     make crossings
 
@@ -106,9 +115,11 @@ from the run (about 15 minutes on 2 cores):
 |---|---|
 | xschem/ | the six leaf cells as xschem schematics |
 | spice/modulator.spice | the hand-written top level |
+| layout/integrator1.tcl | the Magic script that draws the first integrator |
 | benches/ | ngspice decks, one a sign-off bench, with the shared measurements in benches/measure |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | measurement tests with known answers, listed misses and the planted fault |
+| signoff/ | the configurations of the modulator and of the drawn first integrator, the copies of the locked limits and the pending list |
+| tests/ | measurement tests with known answers, listed misses and the planted faults |
 | crossings/ | the configuration of the crossing corners and the script that writes doc/crossings.md |
 | scripts/setup.sh | the tool set-up that make and CI share |
-| doc/ | datasheet, design review, measurements and the notes on design failures |
+| scripts/cpu_table.py | the CPU table of a sign-off run, for doc/measurements.md |
+| doc/ | datasheet, design review, measurements, crossings, the layout picture and its script, and the notes on design failures |

@@ -109,35 +109,43 @@ bench, 15 runs of 576 cycles, takes most of it.
 The fullscale bench reads v1 and v2 once a cycle, in an 8 ns gate that ends
 3 ns before CLK rises, at the end of the integrating phase. Each figure is the
 largest settled output a side (half the differential output) over the 256
-counted cycles, on the schematic. The runs were made with
+counted cycles. With a1 = 0.154 (CINT1 = 26 U) v1 reached 0.366 V a side at
+tt and +0.5 pF on the schematic, beyond the flat range of the first OTA at
+fast-hot (doc/failures/ota1-flat-range.md), so a1 is now 0.105 (CINT1 = 38 U).
+The figures below come from the extracted first integrator with every other
+cell from its schematic, by
 
-    signoff sim signoff/kaycapsigma.toml fullscale --corner tt --at dcap=-0.5p,0.5p -j 2
-    signoff sim signoff/kaycapsigma.toml fullscale --corner ss_cold,ff_hot --at dcap=-0.5p,0.5p -j 2
+    signoff sim signoff/kaycapsigma.toml fullscale --corner tt,ss_cold,ff_hot --at dcap=-0.5p,0.5p -j 3
+
+with Gear integration and KLU.
 
 | input | corner | density | v1 a side | v2 a side |
 |---|---|---|---|---|
-| -0.5 pF | tt | 0.1524 | 0.311 V | 0.539 V |
-| -0.5 pF | ss_cold | 0.1837 | 0.295 V | 0.540 V |
-| -0.5 pF | ff_hot | 0.1211 | 0.295 V | 0.498 V |
-| +0.5 pF | tt | 0.8437 | 0.366 V | 0.629 V |
-| +0.5 pF | ss_cold | 0.8126 | 0.326 V | 0.498 V |
-| +0.5 pF | ff_hot | 0.8790 | 0.291 V | 0.521 V |
+| -0.5 pF | tt | 0.1602 | 0.285 V | 0.585 V |
+| -0.5 pF | ss_cold | 0.1837 | 0.211 V | 0.368 V |
+| -0.5 pF | ff_hot | 0.1250 | 0.266 V | 0.546 V |
+| +0.5 pF | tt | 0.8400 | 0.266 V | 0.548 V |
+| +0.5 pF | ss_cold | 0.8087 | 0.220 V | 0.329 V |
+| +0.5 pF | ff_hot | 0.8789 | 0.262 V | 0.584 V |
 
-The largest settled v1 is 0.366 V a side, so the first OTA's flatness is held
-over 1.2 times that, 0.44 V a side. It misses at ff_hot.
+The largest settled v1 is 0.285 V a side, so the first OTA's flatness is held
+over 0.36 V a side, 1.26 times that, and the swing rows hold v1 at 0.30 V.
+v2 settles well above the plan's 0.225 V a side; the plan accepts clipping of
+v2 beyond full scale, and no row bounds it.
 
-| corner | flatness over 0.3 V a side | flatness over 0.44 V a side |
-|---|---|---|
-| tt | 0.00015 | 0.00071 |
-| ss_cold | 0.00012 | 0.00044 |
-| ff_hot | 0.00029 | 0.0025 |
-| ff_hot at 1.62 V | 0.00037 | 0.0030 |
+| corner | flatness over 0.36 V a side |
+|---|---|
+| tt | 0.00027 |
+| ss_cold | 0.00020 |
+| ff_hot | 0.00059 |
+| ff_hot at 1.62 V | 0.00074 |
+| ss_cold at 85 C | 0.00059 |
 
 They were made with
-`signoff sim signoff/kaycapsigma.toml ota1_dc --corner tt,ss_cold,ff_hot --at swing=0.3,0.44`
-and the same command with `--corner ff_hot --at vdd=1.62`. At ff_hot the
-flatness stays within 0.0015 up to 0.40 V a side at 1.62 V (0.0013) and up to
-0.40 V at 1.98 V (0.0011, with 0.0016 at 0.42 V).
+`signoff sim signoff/kaycapsigma.toml ota1_dc --corner tt,ss_cold,ff_hot --at swing=0.36`,
+and the same with `--corner ff_hot --at vdd=1.62,swing=0.36` and
+`--corner ss_cold --at temp=85,swing=0.36`, on the extracted first integrator.
+The crossings are in doc/crossings.md.
 
 ## Clock phases
 
@@ -176,3 +184,10 @@ from the schematic, by
 |---|---|---|---|---|
 | time left in the window, 10 mV | at least 2 ns | 14.8 ns | 22.0 ns | 10.9 ns |
 | time left in the window, 0.2 mV | at least 2 ns | 14.6 ns | 21.4 ns | 10.8 ns |
+
+With mismatch the comparator's offset exceeds 0.2 mV in some samples, and the
+bench then finds no decision for the 0.2 mV input: 2 of 5 samples at tt and at
+ss_cold and 1 of 5 at ff_hot, seen in
+`signoff sim signoff/kaycapsigma.toml comparator --corner tt,ss_cold,ff_hot --samples 5`.
+The row decision_left is judged without mismatch, as the decision time of the
+latch itself.
