@@ -44,10 +44,10 @@ that now covers it. A run that is not built yet is named as such.
        0.105 (CINT1 = 38 U, CFB2 = 60 fF). Clipping of v2 beyond full scale
        is accepted.
      - bench fullscale prints v1_settled_v and v2_settled_v, with rows
-       v1_swing_m050 and v1_swing_p050 (at most 0.30 V) at tt, and rows
+       v1_swing_m050 and v1_swing_p050 (at most 0.316 V) at tt, and rows
        ota1_flatness_swing, ota1_flatness_swing_low_supply and
-       ota1_flatness_swing_hot hold the flatness over 0.36 V a side, 1.2
-       times the largest settled v1 of the three corners (0.286 V).
+       ota1_flatness_swing_hot hold the flatness over 0.38 V a side, 1.2
+       times the largest settled v1 seen (0.311 V at tt).
    * - R4
      - The finite-gain error was taken as twice its real value, which would have
        moved the +0.25 pF density by about +0.0035.

@@ -128,23 +128,35 @@ with Gear integration and KLU.
 | +0.5 pF | ss_cold | 0.8087 | 0.220 V | 0.329 V |
 | +0.5 pF | ff_hot | 0.8789 | 0.262 V | 0.584 V |
 
-The largest settled v1 is 0.285 V a side, so the first OTA's flatness is held
-over 0.36 V a side, 1.26 times that, and the swing rows hold v1 at 0.30 V.
-v2 settles well above the plan's 0.225 V a side; the plan accepts clipping of
-v2 beyond full scale, and no row bounds it.
+The same tt runs with the trapezoidal rule, which the configuration now uses
+(`signoff sim signoff/kaycapsigma.toml fullscale --corner tt --at dcap=-0.5p,0.5p`),
+read 0.311 V at -0.5 pF (density 0.1641) and 0.298 V at +0.5 pF (0.8437). The
+settled v1 takes levels 17 mV apart. In the -0.5 pF run its mean is -0.072 V,
+the level that the second integrator's feedback holds, its standard deviation
+0.078 V, and 0.311 V is one sample of 256, the next being 0.294 V. The
+largest settled value thus moves by a level or two with the numerics. The
+first OTA's flatness is held over 0.38 V a side, 1.22 times 0.311 V, and the
+swing rows hold v1 at 0.316 V, the flat range over 1.2, which leaves the tt
+run less than one level of margin. v2 settles well above the plan's 0.225 V a
+side; the plan accepts clipping of v2 beyond full scale, and no row bounds it.
 
-| corner | flatness over 0.36 V a side |
-|---|---|
-| tt | 0.00027 |
-| ss_cold | 0.00020 |
-| ff_hot | 0.00059 |
-| ff_hot at 1.62 V | 0.00074 |
-| ss_cold at 85 C | 0.00059 |
+| corner | flatness over 0.38 V a side | over 0.40 V a side |
+|---|---|---|
+| tt | 0.00034 | 0.00042 |
+| ss_cold | 0.00024 | 0.00029 |
+| ff_hot | 0.00078 | 0.00109 |
+| ff_hot at 1.62 V | 0.00097 | 0.00132 |
+| ss_cold at 85 C | 0.00075 | 0.00098 |
+| ff_hot_rc_high at 1.62 V | 0.00107 | 0.00158 |
 
 They were made with
-`signoff sim signoff/kaycapsigma.toml ota1_dc --corner tt,ss_cold,ff_hot --at swing=0.36`,
-and the same with `--corner ff_hot --at vdd=1.62,swing=0.36` and
-`--corner ss_cold --at temp=85,swing=0.36`, on the extracted first integrator.
+`signoff sim signoff/kaycapsigma.toml ota1_dc --corner tt,ss_cold,ff_hot --at swing=0.38,0.40`,
+the same with `--corner ff_hot --at vdd=1.62,swing=0.38,0.40` and
+`--corner ss_cold --at temp=85,swing=0.38,0.40`, and
+`signoff sim crossings/crossings.toml ota1_dc --at swing=0.38,0.40` at the four
+crossings, on the extracted first integrator. Over 0.40 V the fast, hot
+crossing with high resistors and capacitors misses at 1.62 V, so the range
+stops at 0.38 V.
 The crossings are in doc/crossings.md.
 
 ## Clock phases

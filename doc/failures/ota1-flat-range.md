@@ -27,8 +27,11 @@ pair's drain headroom at fast-hot. CINT1 went from 26 U to 38 U a side
 step to 30 U brought the largest settled v1 to 0.329 V a side (ss_cold,
 +0.5 pF), which left only 1 % below the 0.40 V flat range at fast-hot and
 1.62 V, so it was taken further. With 38 U the largest settled v1 over the
-three corners is 0.286 V a side (tt, -0.5 pF), on the extracted first
-integrator (`signoff sim signoff/kaycapsigma.toml fullscale --corner
-tt,ss_cold,ff_hot --at dcap=-0.5p,0.5p`). The flatness is now held over
-0.36 V a side, 1.26 times that, where it reads at most 0.0008 at every corner
-and crossing. The swing rows hold v1 at 0.30 V, the flat range over 1.2.
+three corners is 0.286 V a side with Gear integration (tt, -0.5 pF) and
+0.311 V with the trapezoidal rule that the configuration now uses, on the
+extracted first integrator (`signoff sim signoff/kaycapsigma.toml fullscale
+--corner tt,ss_cold,ff_hot --at dcap=-0.5p,0.5p`). The settled v1 takes levels
+17 mV apart and its largest is a single sample, so it moves by a level or two
+with the numerics. The flatness is now held over 0.38 V a side, more than 1.2
+times 0.311 V, where it reads at most 0.0011 at every corner and crossing, and
+the swing rows hold v1 at 0.316 V, the flat range over 1.2.
