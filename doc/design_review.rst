@@ -93,8 +93,9 @@ that now covers it. A run that is not built yet is named as such.
      - serious
      - At most 300 MOSFETs and 600 time points a cycle; delays from RC stages of
        the project's own transistors.
-     - the MOSFET count (221) and CPU seconds in doc/measurements.md. The CPU
-       time is still over budget (245 s at tt) and stays in signoff/pending.
+     - the MOSFET count (221 in the schematics, 290 with the extracted first
+       integrator) and the CPU table in doc/measurements.md: a 288-cycle run
+       takes 130 to 143 s in CI, within the budget.
    * - R10
      - The noise line left out OTA thermal noise and the hot corner, so the
        84 dB stretch row looked reachable.
@@ -154,7 +155,8 @@ concern the drawn first integrator, the crossings and the CI time.
        as a device, which made a 288-cycle run 56 % slower, so the solver was
        changed to KLU and the integration to the trapezoidal rule after runs
        that compared counts and bit changes (doc/measurements.md).
-     - the CPU table and the CI wall time in doc/measurements.md.
+     - the CPU table and the CI wall time in doc/measurements.md: 853 s of
+       wall time on 8 cores and 86 CPU minutes.
    * - L4
      - A crossing that fails cannot become a row, because adding a corner
        runs every locked row there.

@@ -28,37 +28,57 @@ TEST TPOL  | pair, DAC1|  DP DN  | CFB1, CMFB  |      | CFB2, CMFB  |      | SR 
 
 ## Results
 
-Every figure below comes from the schematic, simulated by
-`signoff run signoff/kaycapsigma.toml` (configuration kaycapsigma, which is also
-the CI run) unless the row names another command.
+Every figure below comes from one run of `make check` in a fresh clone by
+`.ci/run` (commit ab80f77), which ran `signoff run signoff/kaycapsigma.toml`
+and `signoff run signoff/integrator1.toml` side by side. In the kaycapsigma
+rows the first integrator is simulated from its extracted layout
+(capacitance only) and every other cell from its schematic; signoff words
+these rows "on the schematic" because the other cells are. The column
+"schematic" holds the same rows with the first integrator's schematic too,
+from `signoff sim signoff/kaycapsigma.toml modulator ota1_loop --schematic
+--corner tt,ss_cold,ff_hot`. The integrator1 rows come from its own
+configuration, which ended in SIGNOFF PASS.
 
-| figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| density at +0.25 pF (design 0.675) | 0.645 to 0.705 | 0.6682 | 0.6563 | 0.6952 |
-| density at -0.5 pF | 0.12 to 0.18 | 0.1483 | | |
-| supply power, clocking included | at most 160 uW | 55.5 uW | 38.9 uW | 81.4 uW |
-| reference current from VREFP | | 6.4 uA | 6.7 uA | 6.0 uA |
-| TEST, TPOL low, 5 mismatch samples | 0.73 to 0.77 | 0.7460 to 0.7499 | 0.7423 to 0.7540 | 0.7421 to 0.7538 |
-| TEST, TPOL high, 5 mismatch samples | 0.23 to 0.27 | 0.2500 to 0.2540 | 0.2499 to 0.2540 | 0.2499 to 0.2577 |
-| first OTA phase margin, differential | at least 60 deg | 84.7 deg | 86.3 deg | 84.2 deg |
-| first OTA phase margin, common mode | at least 60 deg | 90.4 deg | 91.3 deg | 91.5 deg |
-| second OTA phase margin, differential | at least 60 deg | 84.6 deg | 85.3 deg | 84.6 deg |
-| second OTA phase margin, common mode | at least 60 deg | 88.7 deg | 89.2 deg | 88.7 deg |
-| bias settling after a 1 us supply ramp | at most 20 us | 0.66 us | 0.71 us | 0.49 us |
-| bias settling after a 100 us supply ramp | at most 20 us | 0 (settled within the ramp) | 0 | 0 |
-| first OTA DC gain at zero output | at least 40 dB | 44.9 dB | 44.9 dB | 44.8 dB |
-| first OTA gain flatness over +-0.3 V a side | at most 0.0015 | 0.00015 | 0.00012 | 0.00029 |
+| figure | limit | netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| density at +0.25 pF (design 0.675) | 0.645 to 0.705 | extracted | 0.6718 | 0.6561 | 0.6876 |
+| | | schematic | 0.6757 | 0.6563 | 0.6917 |
+| first OTA phase margin, differential | at least 60 deg | extracted | 85.1 deg | 86.4 deg | 84.7 deg |
+| | | schematic | 84.1 deg | 85.8 deg | 83.5 deg |
+| first OTA phase margin in its own fixture (integrator1_pm) | at least 60 deg | extracted | 85.1 deg | 86.4 deg | 84.7 deg |
+| density at -0.5 pF | 0.12 to 0.18 | extracted | 0.1641 | | |
+| supply power, clocking included | at most 160 uW | extracted | 55.1 uW | 38.6 uW | 81.5 uW |
+| reference current from VREFP | | extracted | 6.5 uA | 6.9 uA | 6.2 uA |
+| TEST, TPOL low, 5 mismatch samples | 0.73 to 0.77 | extracted | 0.7382 to 0.7462 | 0.7384 to 0.7501 | 0.7345 to 0.7499 |
+| TEST, TPOL high, 5 mismatch samples | 0.23 to 0.27 | extracted | 0.2500 to 0.2538 | 0.2500 to 0.2618 | 0.2540 to 0.2579 |
+| first OTA phase margin, common mode | at least 60 deg | extracted | 91.1 deg | 91.9 deg | 92.2 deg |
+| second OTA phase margin, differential | at least 60 deg | extracted | 84.5 deg | 85.1 deg | 84.5 deg |
+| second OTA phase margin, common mode | at least 60 deg | extracted | 88.7 deg | 89.2 deg | 88.7 deg |
+| bias settling after a 1 us supply ramp | at most 20 us | | 0.66 us | 0.71 us | 0.49 us |
+| bias settling after a 100 us supply ramp | at most 20 us | | 0 (settled within the ramp) | 0 | 0 |
+| first OTA DC gain at zero output | at least 40 dB | extracted | 44.9 dB | 44.9 dB | 44.8 dB |
+| first OTA gain flatness over +-0.3 V a side | at most 0.0015 | extracted | 0.00015 | 0.00012 | 0.00029 |
+| first OTA gain flatness over +-0.38 V a side | at most 0.0015 | extracted | 0.00034 | 0.00024 | 0.00078 |
+| the same at 1.62 V, and slow at 85 C | at most 0.0015 | extracted | | 0.00075 (85 C) | 0.00097 (1.62 V) |
+| largest settled v1 a side, -0.5 and +0.5 pF | at most 0.316 V | extracted | 0.311 V, 0.298 V | | |
+| gap from P1D to P2, and from P2D to P1 | at least 10 ns | | 18.2 ns, 18.2 ns | 25.4 ns, 26.8 ns | 14.3 ns, 13.6 ns |
+| advance of P1 over P1D, and of P2 over P2D | at least 5 ns | | 10.3 ns, 10.8 ns | 14.6 ns, 16.5 ns | 7.7 ns, 7.7 ns |
+| time left in the comparator's window | at least 2 ns | | 14.7 ns | 21.4 ns | 10.8 ns |
+| area of the first integrator (integrator1.area_um2) | | layout | 58,523 um2 | | |
+| wiring capacitance of the first integrator (integrator1.wiring_fF) | | layout | 2,469 fF | | |
 
 The supply power is judged at tt only, and the reference current is reported
-apart from it. The full-scale runs also read the integrator outputs at the end
-of each integrating phase. The largest settled v1 is 0.366 V a side and v2
-0.629 V a side (tt, +0.5 pF, from `signoff sim`), and the first OTA's flatness
-over 0.44 V a side misses at ff_hot (0.0025), as doc/measurements.md records. Every figure above comes from one run of `signoff run signoff/kaycapsigma.toml`,
-made by `.ci/run` in a fresh clone, which ended in SIGNOFF OPEN with only the
-rows in signoff/pending open. The planted fault that disconnects the bias
-start-up device was caught: the bias never settled within the 80 us that the
-bench counts, at every corner and ramp. The MOSFET count, the CPU time of a run and the switch
-on-resistance sweep are in doc/measurements.md.
+apart from it. The first integrator's flatness is held over 0.38 V a side,
+1.2 times the largest settled v1, and two of those rows hold it at fast-hot
+and 1.62 V and with slow transistors at 85 C, two crossings of the
+specification's ranges. The other crossings are in doc/crossings.md. The kaycapsigma run ended
+in SIGNOFF OPEN with only the rows in signoff/pending open. Both planted
+faults were caught: with the bias start-up device disconnected the bias never
+settled within the 80 us that the bench counts, at every corner and ramp, and
+with one CFB1 unit wired into CINT1 LVS refused the first integrator (39 units
+of CINT1 and one of CFB1 on the P side). The MOSFET count, the CPU time of
+every bench, the settled swing at every corner and the switch on-resistance
+sweep are in doc/measurements.md.
 
 ## Quick start
 

@@ -47,15 +47,17 @@ The sensor is modelled with 2 kOhm in series and 3 pF to ground at each pin.
 
 ## Performance
 
-Simulated on the schematic of every block, 256 counted cycles after 32
-settling cycles, by `signoff run signoff/kaycapsigma.toml`.
+Simulated with the first integrator extracted from its layout (capacitance
+only) and every other block from its schematic, 256 counted cycles after 32
+settling cycles, by `signoff run signoff/kaycapsigma.toml` in the CI run of
+commit ab80f77.
 
 | parameter | condition | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
-| ones-density | dC = +0.25 pF, every corner | 0.6563 | 0.6682 | 0.6952 | |
-| ones-density | dC = -0.5 pF | | 0.1483 | | |
-| supply power | clocking included | 38.9 | 55.5 | 81.4 | uW |
-| VREFP current | | 6.0 | 6.4 | 6.7 | uA |
+| ones-density | dC = +0.25 pF, every corner | 0.6561 | 0.6718 | 0.6876 | |
+| ones-density | dC = -0.5 pF | | 0.1641 | | |
+| supply power | clocking included | 38.6 | 55.1 | 81.5 | uW |
+| VREFP current | | 6.2 | 6.5 | 6.9 | uA |
 | bias start-up | from the end of a 1 us supply ramp | | 0.66 | 0.71 | us |
 
 Minimum and maximum are the extremes over the ss_cold and ff_hot corners. The
@@ -74,11 +76,30 @@ A tester can read two known densities with no sensor attached.
    must lie between 59 and 69 (density 0.23 to 0.27).
 
 A part outside either window fails. Sample BS while CLK is low. With five
-mismatch samples at each corner the simulated counts stayed between 190 and
-193 for TPOL low and between 64 and 66 for TPOL high.
+mismatch samples at each corner the simulated counts stayed between 188 and
+192 for TPOL low and between 64 and 67 for TPOL high (extracted first
+integrator, same run as above). The MIM plates of the first integrator are
+extracted with about 5 fF of wiring each beside the 357 fF of the unit, while
+the test pair is still a schematic, so the simulated counts sit about one count
+nearer the middle than a fully extracted die would give (an estimate from the
+1.4 % of extra plate capacitance, not a simulation).
 
 ## Power
 
 At tt the modulator draws about 31 uA from VDD, 55 uW with its clocking,
-and about 6 uA from VREFP. The reference current is reported apart from the
+and about 6.5 uA from VREFP. The reference current is reported apart from the
 supply power.
+
+## Layout
+
+The first integrator is drawn. Its 76 plates of CINT1 and 4 of CFB1, each one
+unit U of 13.21 um square, sit in one common-centroid array inside a ring of
+dummy plates, above the OTA with its common-centroid input pair, its loads,
+tail, switches and common-mode feedback. It measures 58,523 um2 and carries
+2,469 fF of wiring capacitance, from `signoff run signoff/integrator1.toml`,
+which also passes its DRC (the kit's KLayout deck and Magic's full rules) and
+LVS.
+
+![First integrator layout](integrator1_layout.png)
+
+The picture is rendered from the built GDS by `make picture`.

@@ -98,12 +98,6 @@ largest resistance over the sweep was the same as over the 0.6 to 1.2 V band.
 
 Every size stays under the 4 kOhm limit.
 
-## CI
-
-`env HOME= bash .ci/run` in a fresh clone of the repository took 1172 s
-(19.5 minutes) of wall time on 8 cores, and 134 CPU minutes. The test-mode
-bench, 15 runs of 576 cycles, takes most of it.
-
 ## Settled swing at full scale
 
 The fullscale bench reads v1 and v2 once a cycle, in an 8 ns gate that ends
@@ -203,3 +197,38 @@ ss_cold and 1 of 5 at ff_hot, seen in
 `signoff sim signoff/kaycapsigma.toml comparator --corner tt,ss_cold,ff_hot --samples 5`.
 The row decision_left is judged without mismatch, as the decision time of the
 latch itself.
+
+## CI
+
+`env HOME= CI=true bash .ci/run` in a fresh clone of commit ab80f77, a
+sibling of the shared folder, exited 0 after 853 s (14.2 minutes) of wall
+time on 8 cores, with 5,173 CPU seconds of user time (86 CPU minutes), as
+`/usr/bin/time` read it. The two configurations run side by side,
+kaycapsigma on 7 cores and integrator1 on one. On a machine with 2 cores the
+same work would take about 45 minutes.
+
+The table below is the output of `python3 scripts/cpu_table.py
+build/signoff/kaycapsigma build/signoff/integrator1` in that clone after the
+run. Each run is timed from the start of its ngspice process to the last write
+of its log, one thread a run and 8 runs on 8 cores, and ngspice's own elapsed
+time agrees within 0.1 s where it prints one.
+
+| configuration | bench or fault | runs | corners and settings | seconds a run | seconds in all |
+|---|---|---|---|---|---|
+| kaycapsigma | modulator | 3 | tt, ss_cold, ff_hot | 138 | 415 |
+| kaycapsigma | fullscale | 2 | tt at -0.5 and +0.5 pF | 156 | 311 |
+| kaycapsigma | testmode | 15 | 5 mismatch samples at each corner, 576 cycles a run | 280 | 4,199 |
+| kaycapsigma | ota1_loop | 3 | tt, ss_cold, ff_hot | 2 | 6 |
+| kaycapsigma | ota2_loop | 3 | tt, ss_cold, ff_hot | 2 | 6 |
+| kaycapsigma | ota1_dc | 8 | each corner over 0.3 and 0.38 V, ff_hot at 1.62 V, ss_cold at 85 C | 18 | 146 |
+| kaycapsigma | bias_startup | 6 | each corner at ramps of 1 and 100 us | 1 | 3 |
+| kaycapsigma | clockgen | 3 | tt, ss_cold, ff_hot | 7 | 20 |
+| kaycapsigma | comparator | 3 | tt, ss_cold, ff_hot | 19 | 57 |
+| kaycapsigma | fault bias_startup_open | 6 | reruns bias_settle at each corner and ramp | 1 | 3 |
+| integrator1 | integrator1_loop | 3 | tt, ss_cold, ff_hot | 6 | 19 |
+| integrator1 | fault swapped_unit | | rebuilds the layout and reruns LVS, no simulation | | |
+
+The 288-cycle runs took 141.6 s at tt, 130.5 s at ss_cold and 143.1 s at
+ff_hot, within the budget of 3 CPU minutes, so that item is closed. The
+test-mode runs take four fifths of the whole. The layout, DRC, LVS and
+extraction of the first integrator took about 15 s in each configuration.
