@@ -30,23 +30,22 @@ def statuses(table):
     return found
 
 
+def tables(config):
+    """Read a configuration and every file that it includes, included first."""
+    data = tomllib.loads(config.read_text())
+    found = tables(ROOT / data["include"]) if "include" in data else []
+    return found + [data]
+
+
 def rows(config):
     """Read every row's name and description through the includes."""
-    data = tomllib.loads(config.read_text())
-    found = []
-    if "include" in data:
-        found += rows(ROOT / data["include"])
-    for spec in data.get("spec", []):
-        found.append((spec["name"], spec.get("about", spec["name"])))
-    return found
+    return [(spec["name"], spec.get("about", spec["name"]))
+            for data in tables(config) for spec in data.get("spec", [])]
 
 
 def drawn(config):
     """List the cells that have a layout, through the includes."""
-    data = tomllib.loads(config.read_text())
-    found = drawn(ROOT / data["include"]) if "include" in data else []
-    found += [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
-    return found
+    return [cell["name"] for data in tables(config) for cell in data.get("cell", []) if cell.get("layout")]
 
 
 def main():
