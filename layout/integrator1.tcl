@@ -1301,7 +1301,7 @@ set jogs [list [expr {$ota_y1 + 1.6}] [expr {$ota_y1 + 3.2}]]
 foreach side {{SP XP} {SN XN}} {
     set routes {}
     foreach net $side {
-        lassign [middle [lindex [dict get $ota $net] 0]] from top_y
+        lassign [middle [lindex [dict get $ota $net] 0]] from
         set exits [lmap t [dict get $array $net] {
             if {([lindex $t 1] < $centre) != ($from < $centre)} continue
             set t
@@ -1310,7 +1310,7 @@ foreach side {{SP XP} {SN XN}} {
             error "integrator1: the array gives $net [llength $exits] exits on the OTA's side"
         }
         set exit [lindex $exits 0]
-        lassign [middle $exit] to exit_y
+        lassign [middle $exit] to
         lappend routes [list $net $from $to [lindex $exit 2]]
     }
     set routes [lsort -real -index 0 [lmap r $routes {
