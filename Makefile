@@ -52,6 +52,7 @@ run: netlist layout
 # Run the measurement tests
 test: setup
 	python3 tests/run_tests.py
+	python3 tests/test_model_measures.py
 
 # Build, test, and sign off every configuration
 check: netlist layout test signoff
