@@ -69,9 +69,9 @@ output bit at each clock, from the first clock with reset asserted, over four
 words.
 
 `bash flow/run.sh` takes the decimator through the OpenROAD flow on sky130hd,
-repaired at the slow and the fast corner with a hold margin of 0.2 ns, and then times the routed layout
-with OpenSTA, one corner Liberty at a time, with the extracted parasitics and
-a 5 % derate on cells and nets. The slow corner is ss at -40 C and 1.60 V, and
+repaired at the slow and the fast corner with a hold margin of 0.2 ns. It then
+times the routed layout with OpenSTA, one corner Liberty at a time, with the
+extracted parasitics and a 5 % derate on cells and nets. The slow corner is ss at -40 C and 1.60 V, and
 the fast corner is ff at -40 C and 1.95 V. Each port has a fifth of the
 512 kHz period outside the block. The earliest change of the bit is taken as
 10 ns after the rising edge of the clock.
