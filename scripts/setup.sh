@@ -32,7 +32,9 @@ python3 -c "import numpy" >/dev/null 2>&1 || { echo "setup: python3 cannot impor
 
 # Check what no package provides
 command -v signoff >/dev/null 2>&1 || { echo "setup: the sign-off tool signoff is not installed"; exit 1; }
-command -v openroad >/dev/null 2>&1 || { echo "setup: OpenROAD (openroad) is not installed"; exit 1; }
+for tool in openroad sta; do
+  command -v "$tool" >/dev/null 2>&1 || { echo "setup: OpenROAD ($tool) is not installed"; exit 1; }
+done
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "setup: FLOW_HOME holds no OpenROAD flow Makefile"; exit 1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT holds no sky130A"; exit 1; }
 
