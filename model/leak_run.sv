@@ -22,16 +22,16 @@ module leak_run;
     clk = 1'b0;
 
     // Read the first integrator and the preload
-    cint1 = required("cint1");
+    cint1 = positive("cint1");
     cx1 = required("cx1");
     cx1_test = required("cx1_test");
     cg1 = required("cg1");
     cl1 = required("cl1");
-    int1_tau = required("int1_tau");
-    int1_gm = required("int1_gm");
-    int1_sr = required("int1_sr");
-    t_phase2 = required("t_phase2");
-    fclk = required("fclk");
+    int1_tau = positive("int1_tau");
+    int1_gm = positive("int1_gm");
+    int1_sr = positive("int1_sr");
+    t_phase2 = positive("t_phase2");
+    fclk = positive("fclk");
     temp_c = required("temp_c");
     ota1_points = staircase_points("ota1");
     for (int i = 0; i < ota1_points; i++) begin

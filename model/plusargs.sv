@@ -13,6 +13,15 @@ package plusargs;
     return value;
   endfunction
 
+  // Read a number that the run must supply above zero
+  function automatic real positive(string name);
+    real value;
+    value = required(name);
+    if (value <= 0.0)
+      $fatal(1, "parameter %s must be above zero, not %g", name, value);
+    return value;
+  endfunction
+
   // Read a number that has a default
   function automatic real optional(string name, real fallback);
     string text;

@@ -80,6 +80,8 @@ def command(folder, top):
 def read_parameters(path):
     """Read a name=value file into an ordered list of pairs."""
     pairs = []
+    if not os.path.isfile(path):
+        raise ModelError(f"no parameter file {path}")
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             text = line.strip()

@@ -139,16 +139,31 @@ use its parameters.txt instead.
 
 ## Checks
 
-Every figure below comes from the model with model/nominal.txt, built with
-Verilator, unless the row says otherwise.
+tests/test_model.py builds the model with both simulators into a temporary
+folder and checks the DC densities, stability at 0.95 of the loop's full
+scale (+-0.678 pF), both TEST polarities, the leak, the agreement of Icarus
+and Verilator, and the refusal of a missing or garbled parameter:
+
+    python3 tests/test_model.py
+
+The figures below come from the model with model/nominal.txt, built with
+Verilator, noise off unless the row says otherwise.
 
 | check | result |
 |---|---|
-| DC +0.25 pF, noise off, 256 cycles after 32 | density 0.6758 (design 0.675) |
+| DC +0.25 pF, 256 cycles after 32 | density 0.6758 (design 0.675) |
 | DC -0.5 pF | 0.1523 (design 0.15) |
 | DC +0.5 pF | 0.8477 (design 0.85) |
-| DC sweep to +-0.7 pF, 4,096 and 65,536 cycles | stable, density within 0.0002 of 0.5 + dC/(2 CFB1) (1 - 2 CX/(A CINT1)) |
-| leak from 0.2 V, 8 cycles | 0.00332 a cycle, against CX/(A CINT1) = 0.00335 |
-| flat staircase, slew 1e12 V/s, -6 dBFS at 101.56 Hz, noise off | no harmonic above the quantization noise |
+| DC -0.7 to +0.7 pF, 4,096 cycles after 256 | stable, within 0.0002 of 0.5 + dC/(2 CFB1) (1 - 2 CX/(A CINT1)) |
+| TEST, TPOL low and high | 0.7461 and 0.2539 (design 0.75 and 0.25) |
+| leak from 0.2 V over 16 cycles | 0.00332 a cycle, against CX/(A CINT1) = 0.00335 |
+| flat staircase, slew 1e12 V/s, -6 dBFS at 101.56 Hz (bin 13 of 65,536) | no harmonic above the quantization noise, SQNR about 97 dB in 1 kHz |
+| the same with the nominal staircase, noise on | no harmonic above the noise, SNR about 83 dB in 1 kHz |
 | Icarus against Verilator, noise on and off | the same bits |
-| CPU time of one 65,536-sample record | about 0.1 s with Verilator, 4 s with Icarus |
+| CPU time of one 65,536-sample record, noise on | 0.12 s with Verilator, 12.9 s with Icarus |
+
+The spectra were read with a Blackman window over the whole record. The CPU
+time is that of the simulator alone, by
+
+    python3 model/simulate.py record --folder build/model --parameters model/nominal.txt \
+        --amplitude 0.2506e-12 --frequency 101.5625 --samples 65536 --settle 1024 --seed 3
