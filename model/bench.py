@@ -114,7 +114,7 @@ def main():
         # Compare the leak a cycle with the transistor run
         cycles = int(leak["leak_cycles"])
         measured = [leak[f"leak_v_{k}"] for k in range(1, cycles + 1)]
-        predicted = simulate.run_leak(build, folder / "parameters.txt", v0=leak["leak_v0"], cycles=cycles)
+        predicted = simulate.run_leak(build, folder / "parameters.txt", start=leak["leak_v0"], cycles=cycles)
         leak_measured = leak_per_cycle(leak["leak_v0"], measured)
         leak_model = leak_per_cycle(leak["leak_v0"], predicted)
 

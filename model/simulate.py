@@ -8,6 +8,10 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from measures import leak_per_cycle  # noqa: E402
+
 MODEL = os.path.dirname(os.path.abspath(__file__))
 BLOCKS = ["plusargs.sv", "integrator.sv", "sampler.sv", "comparator.sv", "modulator_model.sv"]
 TOPS = {"record": ["modulator_run.sv"], "leak": ["leak_run.sv"]}
@@ -152,11 +156,6 @@ def run_leak(folder, parameters_file, start, cycles, test=False):
     if sorted(values) != list(range(1, int(cycles) + 1)):
         raise ModelError(f"model leak run printed {len(values)} of {cycles} cycles:\n{result.stdout}")
     return [values[k] for k in range(1, int(cycles) + 1)]
-
-
-def leak_per_cycle(start, values):
-    """The leak per cycle, 1 - (v_N/v_0)^(1/N)."""
-    return 1.0 - (values[-1] / start) ** (1.0 / len(values))
 
 
 def main():

@@ -4,16 +4,20 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/logic}
 logic=$root/tests/logic
-model=$logic/modulator_standin.sv
-parameters=$logic/model_parameters.txt
+model=(plusargs integrator sampler comparator modulator_model)
+model=("${model[@]/#/$root/model/}")
+model=("${model[@]/%/.sv}")
 mkdir -p "$work"
 
-# Pass the model its parameters as plusargs
+# Pass the model its nominal stimulus set and the bench's own settings as plusargs
 plusargs=()
-while IFS= read -r line || [ -n "$line" ]; do
-  case $line in ''|'#'*) continue ;; esac
-  plusargs+=("+$line")
-done < "$parameters"
+for parameters in "$root/model/nominal.txt" "$logic/model_parameters.txt"; do
+  [ -f "$parameters" ] || { echo "logic: missing $parameters"; exit 1; }
+  while IFS= read -r line || [ -n "$line" ]; do
+    case $line in ''|'#'*) continue ;; esac
+    plusargs+=("+$line")
+  done < "$parameters"
+done
 
 # Run one simulation and print its single figure
 simulate() {
@@ -39,5 +43,5 @@ simulate() {
   grep -E "^$figure = [0-9]+$" "$work/$name.log"
 }
 
-simulate bench bench_failures "$root/rtl/decimator.sv" "$model" "$logic/decimator_bench.sv"
+simulate bench bench_failures "$root/rtl/decimator.sv" "${model[@]}" "$logic/decimator_bench.sv"
 simulate reset reset_unknowns "$root/rtl/decimator.sv" "$logic/decimator_reset.sv"
