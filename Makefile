@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist layout picture run test check signoff switch-sweep crossings clean
+.PHONY: all setup netlist layout picture plots run test check signoff switch-sweep crossings clean
 
 all: netlist layout
 
@@ -44,6 +44,18 @@ picture: doc/integrator1_layout.png
 
 doc/integrator1_layout.png: $(LAYOUT) doc/render_layout.py
 	$(PYTHON_EXE) doc/render_layout.py $< $@
+
+# Plot the model's SNDR against input level and its spectrum at -6 dBFS, at
+# both model corners, for the datasheet. Debian's matplotlib serves the
+# system Python.
+PLOT_PYTHON ?= /usr/bin/python3
+MODEL_RUNS := build/signoff/kaycapsigma.sim.model/spec/model
+plots: netlist layout
+	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || { echo "plots: installing python3-matplotlib"; \
+	  $$([ "$$(id -u)" -eq 0 ] || echo sudo) apt-get install -y -qq python3-matplotlib; }
+	signoff sim $(CONFIG) model --corner ss_cold,ff_hot -j 2
+	$(PLOT_PYTHON) doc/plot_model.py --runs $(MODEL_RUNS)/ss_cold $(MODEL_RUNS)/ff_hot --labels ss_cold ff_hot \
+	  --sweep doc/model_sndr.png --spectrum doc/model_spectrum.png
 
 # Run the whole modulator at the typical corner
 run: netlist layout

@@ -88,6 +88,11 @@ def record(build, parameters, dbfs, noise, seed=SEED):
     return result, bits
 
 
+def write_bits(path, bits):
+    """Keep a record for the datasheet's spectrum."""
+    Path(path).write_text("".join("1" if bit else "0" for bit in bits) + "\n")
+
+
 def main():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
@@ -122,7 +127,9 @@ def main():
         sweep = {}
         for dbfs in COARSE_DBFS:
             print(f"model bench: {dbfs} dBFS", flush=True)
-            sweep[dbfs] = record(build, parameters, dbfs, noise=True)[0]
+            sweep[dbfs], bits = record(build, parameters, dbfs, noise=True)
+            if dbfs == THD_DBFS:
+                write_bits(folder / "spectrum_bits.txt", bits)
         best = max(sweep, key=lambda level: sweep[level]["sndr_db"])
         for dbfs in (best - 0.5, best + 0.25):
             if dbfs <= -0.5 and dbfs not in sweep:
@@ -131,7 +138,7 @@ def main():
 
         # Take THD with the noise generators off
         thd, bits = record(build, parameters, THD_DBFS, noise=False)
-        (folder / "thd_bits.txt").write_text("".join("1" if bit else "0" for bit in bits) + "\n")
+        write_bits(folder / "thd_bits.txt", bits)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         model_cpu = (used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime)
         records = len(sweep) + 1

@@ -53,6 +53,24 @@ def fail(reason):
     raise Failure(reason)
 
 
+def corner_header(header, directory):
+    """Copy the corner header without its solver options, keeping the seed.
+
+    The sign-off configuration sets KLU, the trapezoidal rule and a loose
+    reltol for its long transients. KLU breaks .noise and stalls the DC
+    sweeps, so the decks here set their own tolerances.
+    """
+    lines = []
+    for line in header.read_text().splitlines():
+        if line.lower().startswith((".option", ".options")):
+            seeds = [word for word in line.split()[1:] if word.lower().startswith("seed=")]
+            line = f".option {' '.join(seeds)}" if seeds else ""
+        lines.append(line)
+    path = directory / "corner.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def read_header(path):
     """Return the .param values and the .temp of a corner header."""
     params = {}
@@ -385,7 +403,16 @@ def main():
         if f".subckt {cell} " not in netlist_text:
             fail(f"the netlist {netlist} holds no subcircuit {cell}")
     clock = Clock(params["fclk"])
-    common = {"HEADER": header, "NETLIST": netlist, "DIR": directory}
+    common = {"HEADER": corner_header(header, directory), "NETLIST": netlist, "DIR": directory}
+
+    # Refuse to run without signoff's start-up file
+    # The figures were taken with its HSPICE compatibility and without model
+    # checks; a .spiceinit in the run folder would shadow it.
+    userinit = os.environ.get("SPICE_USERINIT_DIR")
+    if not userinit or not (Path(userinit) / ".spiceinit").is_file():
+        fail("SPICE_USERINIT_DIR holds no .spiceinit; run this script from a signoff bench")
+    if (directory / ".spiceinit").exists():
+        fail(f"{directory / '.spiceinit'} would shadow signoff's start-up file")
 
     # Copy the shared fixtures and write the clock sources
     for name in ("board.spice", "ota.spice"):
