@@ -2,7 +2,7 @@ kaycapsigma modulator at -0.5 pF
 .include ../spice/modulator.spice
 .include board.spice
 .param dcap=-0.5p
-.param settle=32 count=256 clocked=1
+.param settle=32 count=256 clocked=1 decided={settle+count}
 
 vtest test_source 0 0
 rtest test_source test 1k
@@ -11,7 +11,12 @@ rtpol tpol_source tpol 1k
 
 xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
 
-.save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source) v(settled) v(xchip.v1p) v(xchip.v1n) v(xchip.v2p) v(xchip.v2n)
+.save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source) v(settled) v(xchip.v1p) v(xchip.v1n) v(xchip.v2p) v(xchip.v2n) v(decision_gate)
+* Tighten the tolerance for the loop. At reltol=1e-3 a time step spans the
+* comparator's strobe, and the latch can settle on the wrong side of v2.
+.option reltol=1e-4
+
 .tran 1n {(settle+count)/fclk+10n} 0 20n
 .include measure/density.spice
 .include measure/settled.spice
+.include measure/decisions.spice

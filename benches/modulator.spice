@@ -2,7 +2,7 @@ kaycapsigma modulator at +0.25 pF
 .include ../spice/modulator.spice
 .include board.spice
 .param dcap=0.25p
-.param settle=32 count=256 clocked=1
+.param settle=32 count=256 clocked=1 decided={settle+count}
 
 * Logic inputs through 1 kOhm
 vtest test_source 0 0
@@ -12,6 +12,11 @@ rtpol tpol_source tpol 1k
 
 xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
 
-.save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source)
+.save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source) v(xchip.v2p) v(xchip.v2n) v(decision_gate)
+* Tighten the tolerance for the loop. At reltol=1e-3 a time step spans the
+* comparator's strobe, and the latch can settle on the wrong side of v2.
+.option reltol=1e-4
+
 .tran 1n {(settle+count)/fclk+10n} 0 20n
 .include measure/density.spice
+.include measure/decisions.spice

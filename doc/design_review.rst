@@ -167,3 +167,63 @@ concern the drawn first integrator, the crossings and the CI time.
        passives is listed in signoff/pending with its figure.
      - doc/crossings.md; rows ota1_flatness_swing_low_supply (ff_hot at
        1.62 V) and ota1_flatness_swing_hot (ss_cold at 85 C).
+   * - L2
+     - The short-load fault changes the layout script, so it is a layout
+       fault, and under a layout fault only nets labelled in the top cell can
+       be probed. A bench that probes an inner net would find it unconnected,
+       and a voided run is no catch.
+     - serious
+     - Every net that a bench probes inside the first integrator is a port or
+       SP and SN, which are labelled on metal in its top cell. The transistors
+       are drawn from the generator's own sizes, so the shorter loads are
+       wired like the long ones. The patched copy passes DRC and LVS
+       (signoff run --only drc,lvs on it) before it is relied on.
+     - the faults ota1_short_load_sndr and ota1_short_load_gain.
+   * - L5
+     - The decimator's testbench has no corner, so it cannot simulate the
+       transistor parameters that the model needs, and it may not read
+       another bench's results. In a clean clone it would find no parameter
+       file and fail.
+     - serious
+     - The testbench runs the model at the nominal stimulus set
+       model/nominal.txt, written from the netlists by reading them and
+       named as a stimulus, with its noise off. It is never judged.
+     - row logic_bench and the comb-sign fault.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with nothing simulated,
+found two more cases. Both held for the plan and are closed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - P1
+     - A model bench that takes CX from the first and second integrators
+       alone leaves out CCM (2 pF a side), which the sampler resets at the
+       same node. The leak and the kT/C noise both scale with CX, so the
+       model would read THD about 2.6 dB and noise about 1.3 dB better than
+       the circuit, and the agreement row cannot see it.
+     - serious
+     - The model bench lists the sampler, both integrators, the comparator,
+       the clock generator and the bias, and takes CX from an ac run of the
+       joined netlist at the summing node's top plates in a frozen phase:
+       8.05 pF at tt against a hand sum of 7.81 pF. A transistor run of the
+       first integrator with its input charge held measures the leak a
+       cycle, and row model_leak holds its ratio to the model's prediction
+       within 0.92 to 1.08, so a CX a tenth short fails it.
+     - row model_leak at every corner (LEAK_RESULTS).
+   * - P2
+     - A signed density_error, model minus transistors, lets a large negative
+       error pass the row's lone maximum: 0.650 against 0.690 reads -0.040.
+     - serious
+     - density_error is the absolute difference of density_model and
+       density. Its test takes unequal values in both orders.
+     - tests/test_model_measures.py; row model_agreement at every corner.

@@ -14,6 +14,8 @@ CASES = HERE / "cases"
 # Known answers, worked out in each case's header
 EXPECTED = {
     "loop_margin_two_pole": {"dm_pm_deg": (62.134, 0.2), "cm_pm_deg": (67.496, 0.2)},
+    "decisions_known": {"decisions_wrong": (2.0, 0.01)},
+    "decisions_swapped": {"decisions_wrong": (4.0, 0.01)},
     "decision_known": {"decision_left_ns": (8.0, 0.01), "left_c2_ns": (13.0, 0.01), "left_c7_ns": (11.0, 0.01)},
     "decision_missed": {"decision_left_ns": (-3893.25, 0.01), "left_c5_ns": (-1940.125, 0.01)},
     "density_step": {"density": (0.734375, 0.0005), "power_uw": (90.0, 0.05), "refp_ua": (10.0, 0.01)},
@@ -42,6 +44,7 @@ MUST_FAIL = {
     "loop_margin_missing_source": ["dm_pm_deg", "cm_pm_deg"],
     "density_no_pin": ["density"],
     "decision_no_node": ["decision_left_ns"],
+    "decisions_no_node": ["decisions_wrong"],
     "decision_glitch": ["left_c7_ns", "decision_left_ns"],
     "settle_no_load": ["settle_us"],
     "staircase_short_sweep": ["flatness"],

@@ -1,20 +1,21 @@
 # kaycapsigma datasheet
 
 kaycapsigma converts the difference of two sensor capacitances into a bit
-stream. A second-order, single-bit switched-capacitor delta-sigma modulator
-samples the sensor once a clock cycle at 512 kHz and gives one bit a cycle on
-BS. The ones-density of the stream follows the capacitance difference
+stream and then into 16-bit words. A second-order, single-bit
+switched-capacitor delta-sigma modulator samples the sensor once a clock
+cycle at 512 kHz and gives one bit a cycle on BS. A sinc-cubed decimator by
+256 (rtl/decimator.sv) turns the stream into 16-bit words at 2 kS/s.
 
-    density = 0.5 + 0.7 * dC / 1 pF
+The sensor has CP = 2 pF + dC on SNP and CN = 2 pF - dC on SNN, both driven
+from EXC. Full scale is dC = +-0.5 pF. The gain is the ratio of the sensor to
+the on-chip feedback capacitor CFB1, so it follows the MIM capacitance of the
+die, which the process moves by about 11 % either way. There is no trim, so
+every figure below is raw.
 
-where the sensor has CP = 2 pF + dC on SNP and CN = 2 pF - dC on SNN, both
-driven from EXC. Full scale (dC = +-0.5 pF) maps to densities of 0.85 and 0.15.
-A sinc-cubed decimator by 256 turns the stream into 16-bit words at 2 kHz; it is
-not part of this release.
-
-The gain is set by the ratio of the sensor to the on-chip feedback capacitor,
-so it follows the MIM capacitance of the die, which the process moves by about
-11 % either way. There is no trim, so every figure below is raw.
+Each figure names the run that made it and whether it comes from the
+real-number model, from the schematics, or from the extracted layout of the
+first integrator with every other block from its schematic ("extracted"
+below). RUN_NAME names the CI run in the README.
 
 ## Pins
 
@@ -22,7 +23,7 @@ so it follows the MIM capacitance of the die, which the process moves by about
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | analog and logic supply |
 | VSS | supply | 0 V | ground |
-| VREFP | input | 1.4 V | positive reference, about 6 uA, decoupled on the board |
+| VREFP | input | 1.4 V | positive reference, about 6.5 uA, decoupled on the board |
 | VREFN | input | 0.4 V | negative reference |
 | VCM | input | 0.9 V | common-mode level |
 | CLK | input | logic, 512 kHz | sampling clock; phase 1 while high |
@@ -35,6 +36,17 @@ so it follows the MIM capacitance of the die, which the process moves by about
 Drive CLK with edges of 5 ns or faster. The references and VCM need 100 nF
 to ground at the pins.
 
+The decimator is synthesisable logic for the same supply. Connect its clk to
+CLK and its bitstream to BS.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | input | 1 | bit clock (512 kHz), rising edge |
+| reset_n | input | 1 | synchronous reset, asserted low |
+| bitstream | input | 1 | modulator bit, 1 for a ones bit, taken on the rising edge of clk |
+| word | output | 16 | latest word, unsigned, held between strobes |
+| valid | output | 1 | high for one clock when word is new |
+
 ## Operating conditions
 
 | corner | process | VDD | temperature | MIM and poly |
@@ -45,24 +57,91 @@ to ground at the pins.
 
 The sensor is modelled with 2 kOhm in series and 3 pF to ground at each pin.
 
+## Transfer
+
+The ones-density of the stream follows the capacitance difference
+
+    density = 0.5 + dC / (2 CFB1) = 0.5 + 0.7 dC / 1 pF
+
+with CFB1 = 0.714 pF. Each decimator word is a sinc-cubed weighted sum S of the
+last 766 bits, whose weights sum to 2^24, and
+
+    word = floor(S x 65535 / 2^24)
+
+so a steady density d gives a word of d x 65535 within one count. Divide a
+word by 65535 to read the density back. Discard the first two words after
+reset, which cover part of a window only. The filter delays the signal by
+382.5 bits (0.75 ms).
+
+| dC | density | word |
+|---|---|---|
+| -0.5 pF | 0.15 | 9830 |
+| -0.25 pF | 0.325 | 21298 |
+| 0 | 0.5 | 32767 |
+| +0.25 pF | 0.675 | 44236 |
+| +0.5 pF | 0.85 | 55704 |
+
+These are the design values. The measured transfer at the corners follows.
+
 ## Performance
 
-Simulated with the first integrator extracted from its layout (capacitance
-only) and every other block from its schematic, 256 counted cycles after 32
-settling cycles, by `signoff run signoff/kaycapsigma.toml` in the CI run of
-commit ab80f77.
+### Transfer and power on transistors
 
-| parameter | condition | min | typ (tt) | max | unit |
+Extracted, 256 counted cycles after 32 settling cycles, from
+`signoff run signoff/kaycapsigma.toml` in RUN_NAME.
+
+| parameter | condition | ss_cold | tt | ff_hot | unit |
 |---|---|---|---|---|---|
-| ones-density | dC = +0.25 pF, every corner | 0.6561 | 0.6718 | 0.6876 | |
-| ones-density | dC = -0.5 pF | | 0.1641 | | |
-| supply power | clocking included | 38.6 | 55.1 | 81.5 | uW |
-| VREFP current | | 6.2 | 6.5 | 6.9 | uA |
-| bias start-up | from the end of a 1 us supply ramp | | 0.66 | 0.71 | us |
+| ones-density | dC = +0.25 pF | DENSITY_SS | DENSITY_TT | DENSITY_FF | |
+| ones-density | dC = -0.5 pF | | DENSITY_M050 | | |
+| supply power | clocking included | POWER_SS | POWER_TT | POWER_FF | uW |
+| VREFP current | | REFP_SS | REFP_TT | REFP_FF | uA |
+| bias start-up | from the end of a 1 us supply ramp | BIAS_SS | BIAS_TT | BIAS_FF | us |
 
-Minimum and maximum are the extremes over the ss_cold and ff_hot corners. The
-analog performance in the signal band (SNDR, THD and noise) comes from the
-real-number model, which is not part of this release.
+### Signal band (model)
+
+The in-band figures come from the real-number model (doc/model.md) over
+65,536 samples, with its parameters simulated from the transistors at the
+same corner (extracted first integrator): the gain staircase of both OTAs,
+each loop's time constant and feedback factor, the slew rate with the
+largest real charge step, the OTA noise densities from .noise, and every
+capacitance of the charge balance, from `signoff run
+signoff/kaycapsigma.toml` (bench model) in RUN_NAME. The tone is at
+101.6 Hz, and the band is 1 kHz.
+
+| parameter | condition | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| peak SNDR | largest over -40 to -0.5 dBFS, noise on | SNDR_SS | SNDR_FF | dB |
+| input level at the peak | | PEAKLEVEL_SS | PEAKLEVEL_FF | dBFS |
+| THD | -6 dBFS, harmonics 2 to 9, noise off | THD_SS | THD_FF | dBc |
+| in-band input noise (estimate) | kT/C and OTA noise, fclk/65,536 to 1 kHz | NOISE_SS | NOISE_FF | aF rms |
+| SNR at -3 dBFS from that estimate | | NSNR_SS | NSNR_FF | dB |
+
+The noise figure is an estimate from .noise and kT/C, because ngspice has no
+periodic noise analysis and its devices are silent in transient. It takes
+kT/C as 4 kT CX of differential charge a cycle, the first OTA's thermal noise
+over the loop's noise bandwidth, and its flicker noise from the first bin of
+the record to 1 kHz. The model injects the same sources from seeded
+generators, so its SNDR includes them.
+
+![SNDR against input level](model_sndr.png)
+
+![Spectrum at -6 dBFS](model_spectrum.png)
+
+Both plots come from the model bench at ss_cold and ff_hot, made by
+`make plots` (MODEL_PLOT_RUN).
+
+The model agrees with the transistors on the +0.25 pF run at every corner:
+the same 288 cycles give densities within AGREEMENT_MAX of each other (row
+model_agreement, at most 0.016). The first integrator's leak a cycle,
+measured on the transistors with the input charge held, is LEAK_MIN to
+LEAK_MAX of the model's prediction (row model_leak).
+
+## Power
+
+At tt the modulator draws about 31 uA from VDD, POWER_TT uW with its
+clocking, and about REFP_TT uA from VREFP. The reference current is reported
+apart from the supply power. The decimator's power is not simulated.
 
 ## Test mode
 
@@ -70,25 +149,21 @@ A tester can read two known densities with no sensor attached.
 
 1. Hold TEST high. EXC, SNP and SNN are isolated from the modulator, and the
    on-chip pair (CTA = B + 2U and CTB = B) takes the place of the sensor.
-2. Hold TPOL low, let 32 clock cycles pass, and count the ones in the next
-   256 bits. The count must lie between 187 and 197 (density 0.73 to 0.77).
-3. Take TPOL high, let 32 cycles pass, and count the next 256 bits. The count
-   must lie between 59 and 69 (density 0.23 to 0.27).
+2. Hold TPOL low and let 32 clock cycles pass. Then count the ones in the next
+   256 bits, or read the decimator's fourth word after the 32 cycles.
+3. Take TPOL high and repeat.
 
-A part outside either window fails. Sample BS while CLK is low. With five
-mismatch samples at each corner the simulated counts stayed between 188 and
-192 for TPOL low and between 64 and 67 for TPOL high (extracted first
-integrator, same run as above). The MIM plates of the first integrator are
-extracted with about 5 fF of wiring each beside the 357 fF of the unit, while
-the test pair is still a schematic, so the simulated counts sit about one count
-nearer the middle than a fully extracted die would give (an estimate from the
-1.4 % of extra plate capacitance, not a simulation).
+| TPOL | design density | window in density | window in ones of 256 | window in words |
+|---|---|---|---|---|
+| low | 0.75 | 0.73 to 0.77 | 187 to 197 | 47,841 to 50,461 |
+| high | 0.25 | 0.23 to 0.27 | 59 to 69 | 15,074 to 17,694 |
 
-## Power
-
-At tt the modulator draws about 31 uA from VDD, 55 uW with its clocking,
-and about 6.5 uA from VREFP. The reference current is reported apart from the
-supply power.
+A part outside either window fails. Sample BS while CLK is low. The fourth
+word after the settling cycles covers only bits of the new polarity. With
+five mismatch samples at each corner, the simulated densities (extracted,
+RUN_NAME) stayed between TESTHIGH_MIN and TESTHIGH_MAX for TPOL low and
+between TESTLOW_MIN and TESTLOW_MAX for TPOL high. These runs use the loose
+tolerance of doc/measurements.md, under which a count can move by about one.
 
 ## Layout
 
@@ -103,3 +178,8 @@ LVS.
 ![First integrator layout](integrator1_layout.png)
 
 The picture is rendered from the built GDS by `make picture`.
+
+The decimator goes through the kit's stock OpenROAD flow on sky130hd by
+`bash flow/run.sh` (DECIMATOR_CELLS cells). It routes with no violation and
+meets setup and hold at the slow and fast corners with a 5 % derate at
+512 kHz (doc/decimator.md).
