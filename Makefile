@@ -65,6 +65,7 @@ run: netlist layout
 test: setup
 	python3 tests/run_tests.py
 	python3 tests/test_model_measures.py
+	python3 tests/test_model.py
 
 # Build, test, and sign off every configuration
 check: netlist layout test signoff

@@ -29,7 +29,7 @@ def read_sweep(folder):
         rows = list(csv.DictReader(handle))
     if not rows:
         sys.exit(f"plot: {path} holds no row")
-    return [float(row["signal_dbfs"]) for row in rows], [float(row["sndr_db"]) for row in rows]
+    return [float(row["input_dbfs"]) for row in rows], [float(row["sndr_db"]) for row in rows]
 
 
 def plot_sweep(folders, labels, out):
@@ -39,7 +39,7 @@ def plot_sweep(folders, labels, out):
         axes.plot(level, sndr, marker="o", markersize=3, label=label)
     axes.axhline(76, color="grey", linestyle="--", linewidth=0.8)
     axes.text(-39, 77, "76 dB", color="grey", fontsize=8)
-    axes.set_xlabel("input level (dBFS, full scale +-0.5 pF)")
+    axes.set_xlabel("input amplitude (dBFS, full scale +-0.5 pF)")
     axes.set_ylabel("SNDR in 1 kHz (dB)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
@@ -52,8 +52,8 @@ def plot_spectrum(folder, label, out):
     record = spectrum.read_bits(Path(folder) / "spectrum_bits.txt", SAMPLES)
     power = spectrum.power_spectrum(record)
 
-    # Scale so that a full-scale sine reads 0 dBFS: 3 A^2 N^2 / 32 over its lobe
-    full_scale = 3 * (0.7 * SAMPLES) ** 2 / 32
+    # Scale so that a full-scale sine reads 0 dBFS in its own bin, (A N / 4)^2
+    full_scale = (0.7 * SAMPLES / 4) ** 2
     frequency = np.arange(len(power)) * FS / SAMPLES
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=110)
     axes.semilogx(frequency[1:], 10 * np.log10(power[1:] / full_scale + 1e-30), linewidth=0.5)

@@ -6,14 +6,19 @@ pressure patch. It reads a differential capacitive sensor (2 pF a side,
 delta-sigma modulator on SKY130 at 1.8 V, clocked at 512 kHz. Full scale maps
 to a ones-density of 0.15 to 0.85. A TEST pin isolates the sensor pins and
 switches in an on-chip capacitor pair, so that a tester can read two known
-densities with no sensor attached.
+densities with no sensor attached. A sinc-cubed decimator by 256 turns the
+bit stream into 16-bit words at 2 kS/s.
 
 This release holds the whole modulator at transistor level, judged at every
 corner, with its first integrator drawn in Magic, checked by DRC and LVS, and
-simulated from its extraction in every row. It is not signed off yet: the
-sign-off of the modulator ends in SIGNOFF OPEN while the items in
-signoff/pending stand. The real-number model and the sinc-cubed decimator are
-not built yet; signoff/pending lists them.
+simulated from its extraction in every row. A real-number SystemVerilog model
+of the modulator, with its parameters simulated from the transistors at each
+corner, gives the in-band SNDR and THD over 65,536 samples, which ngspice
+cannot reach. The decimator is SystemVerilog with a self-checking testbench,
+a reset test in Icarus and a pass through the kit's stock OpenROAD flow. It
+is not signed off yet: the sign-off of the modulator ends in SIGNOFF OPEN
+while the items in signoff/pending stand. The datasheet (doc/datasheet.md)
+is the user guide.
 
 ```
         VREFP VREFN VCM                                 bias --> VBN VBP
@@ -85,14 +90,17 @@ sweep are in doc/measurements.md.
 You need the SKY130 PDK in `$PDK_ROOT` and the sign-off tool `signoff`, which
 judges every figure against the locked limits. Both commands below first run
 scripts/setup.sh, as CI does, which installs whatever is missing of make,
-patch, Python 3, ngspice, xschem and Magic from Debian's packages (as root or
-through sudo). The benches were run with ngspice 45, and Debian 13 serves
-ngspice 44.2 where no ngspice is installed. Only a run whose last line is
+patch, Python 3 with NumPy, ngspice, xschem, Magic, Icarus Verilog, Verilator
+and Yosys from Debian's packages (as root or through sudo). OpenROAD (openroad
+and sta) and its flow scripts in `$FLOW_HOME` must already be installed, as
+the sign-off tool must. The benches were run with ngspice 45, and Debian 13
+serves ngspice 44.2 where no ngspice is installed. Only a run whose last line is
 `SIGNOFF PASS` is signed off. While items stand in signoff/pending, the last
 line reads `SIGNOFF OPEN` at best.
 
-Run the whole modulator at the typical corner; it prints the density and the
-supply power:
+Run the whole modulator at the typical corner; it prints the density, the
+supply power, and the model's density on the same stimulus with its
+difference from the transistors:
 
     make run
 
@@ -107,6 +115,17 @@ module (`$PYTHON_EXE`):
 
     make layout
     make picture
+
+Run the model at both model corners and plot its SNDR against input
+amplitude and its spectrum at -6 dBFS into doc/ (matplotlib for the system
+Python comes from Debian's package python3-matplotlib):
+
+    make plots
+
+Run the decimator's testbench and reset test, or its flow, on their own:
+
+    bash tests/logic/run.sh
+    bash flow/run.sh
 
 Run each block's shortest bench and the modulator at the crossings of the
 specification's ranges (slow and fast transistors against the other end of
@@ -136,10 +155,13 @@ from the run:
 | xschem/ | the six leaf cells as xschem schematics |
 | spice/modulator.spice | the hand-written top level |
 | layout/integrator1.tcl | the Magic script that draws the first integrator |
+| model/ | the real-number SystemVerilog model, its parameter runs (parameters.py and decks/), the model bench, the agreement step of the modulator bench and the spectrum measure |
+| rtl/decimator.sv | the sinc-cubed decimator |
+| flow/ | the OpenROAD flow script of the decimator, its configuration and constraints |
 | benches/ | ngspice decks, one a sign-off bench, with the shared measurements in benches/measure |
 | signoff/ | the configurations of the modulator and of the drawn first integrator, the copies of the locked limits and the pending list |
-| tests/ | measurement tests with known answers, listed misses and the planted faults |
+| tests/ | measurement tests with known answers, listed misses, the model's checks, the decimator's testbench and reset test (tests/logic), and the planted faults |
 | crossings/ | the configuration of the crossing corners and the script that writes doc/crossings.md |
 | scripts/setup.sh | the tool set-up that make and CI share |
 | scripts/cpu_table.py | the CPU table of a sign-off run, for doc/measurements.md |
-| doc/ | datasheet, design review, measurements, crossings, the layout picture and its script, and the notes on design failures |
+| doc/ | datasheet, the model and decimator guides, design review, measurements, crossings, the layout picture and the model's plots with their scripts, and the notes on design failures |
