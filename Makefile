@@ -71,13 +71,14 @@ test: setup
 check: netlist layout test signoff
 
 # Run the configurations side by side, the drawn block on one core and the
-# whole modulator on the rest, and print each log whole once all have ended
+# whole modulator on every core, because the drawn block ends within minutes,
+# and print each log whole once all have ended
 signoff: netlist layout
 	@mkdir -p build/logs
 	@pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  jobs=$$([ $$name = kaycapsigma ] && echo $$(( $(JOBS) > 2 ? $(JOBS) - 1 : 1 )) || echo 1); \
+	  jobs=$$([ $$name = kaycapsigma ] && echo $(JOBS) || echo 1); \
 	  echo "== signoff run -j $$jobs $$config"; \
 	  signoff run -j $$jobs $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \

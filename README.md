@@ -34,28 +34,34 @@ TEST TPOL  | pair, DAC1|  DP DN  | CFB1, CMFB  |      | CFB2, CMFB  |      | SR 
 ## Results
 
 Every figure below comes from one run of `make check` in a fresh clone by
-`.ci/run` (commit ab80f77), which ran `signoff run signoff/kaycapsigma.toml`
+`.ci/run` (commit f1d5e42), which ran `signoff run signoff/kaycapsigma.toml`
 and `signoff run signoff/integrator1.toml` side by side. In the kaycapsigma
 rows the first integrator is simulated from its extracted layout
 (capacitance only) and every other cell from its schematic; signoff words
-these rows "on the schematic" because the other cells are. The column
-"schematic" holds the same rows with the first integrator's schematic too,
-from `signoff sim signoff/kaycapsigma.toml modulator ota1_loop --schematic
---corner tt,ss_cold,ff_hot`. The integrator1 rows come from its own
-configuration, which ended in SIGNOFF PASS.
+these rows "on the schematic" because the other cells are. The model rows
+come from the real-number model with its parameters simulated from those
+netlists at the same corner. The integrator1 rows come from its own
+configuration, which ended in SIGNOFF PASS. The row of the first OTA's margin
+on its schematic comes from `signoff sim signoff/kaycapsigma.toml ota1_loop
+--schematic --corner tt,ss_cold,ff_hot`.
 
-| figure | limit | netlist | tt | ss_cold | ff_hot |
+| figure | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| density at +0.25 pF (design 0.675) | 0.645 to 0.705 | extracted | 0.6718 | 0.6561 | 0.6876 |
-| | | schematic | 0.6757 | 0.6563 | 0.6917 |
+| density at +0.25 pF (design 0.675) | 0.645 to 0.705 | extracted | 0.6718 | 0.6565 | 0.6915 |
+| peak SNDR in 1 kHz, 65,536 samples | at least 76 dB | model | | 88.3 dB | 87.0 dB |
+| THD at -6 dBFS, 101.6 Hz, noise off | at most -76 dBc | model | | -100.7 dBc | -101.4 dBc |
+| in-band input noise, estimate from .noise and kT/C | | model parameters | 17.6 aF | 16.8 aF | 18.5 aF |
+| model against transistors, density at +0.25 pF (density_error) | at most 0.016 | model and extracted | 0.0001 | 0.0041 | 0.0038 |
+| leak a cycle, transistors over model (model_leak) | 0.92 to 1.08 | model and extracted | 0.992 | 1.002 | 0.979 |
 | first OTA phase margin, differential | at least 60 deg | extracted | 85.1 deg | 86.4 deg | 84.7 deg |
 | | | schematic | 84.1 deg | 85.8 deg | 83.5 deg |
 | first OTA phase margin in its own fixture (integrator1_pm) | at least 60 deg | extracted | 85.1 deg | 86.4 deg | 84.7 deg |
-| density at -0.5 pF | 0.12 to 0.18 | extracted | 0.1641 | | |
-| supply power, clocking included | at most 160 uW | extracted | 55.1 uW | 38.6 uW | 81.5 uW |
-| reference current from VREFP | | extracted | 6.5 uA | 6.9 uA | 6.2 uA |
-| TEST, TPOL low, 5 mismatch samples | 0.73 to 0.77 | extracted | 0.7382 to 0.7462 | 0.7384 to 0.7501 | 0.7345 to 0.7499 |
-| TEST, TPOL high, 5 mismatch samples | 0.23 to 0.27 | extracted | 0.2500 to 0.2538 | 0.2500 to 0.2618 | 0.2540 to 0.2579 |
+| density at -0.5 pF | 0.12 to 0.18 | extracted | 0.1561 | | |
+| supply power, clocking included | at most 160 uW | extracted | 55.4 uW | 39.5 uW | 81.8 uW |
+| reference current from VREFP | | extracted | 6.4 uA | 6.7 uA | 6.1 uA |
+| TEST, TPOL low, 5 mismatch samples | 0.73 to 0.77 | extracted | 0.7421 to 0.7501 | 0.7384 to 0.7501 | 0.7343 to 0.7460 |
+| TEST, TPOL high, 5 mismatch samples | 0.23 to 0.27 | extracted | 0.2500 to 0.2616 | 0.2461 to 0.2578 | 0.2540 to 0.2655 |
+| decisions against the sign of v2, +0.25 pF and +-0.5 pF | none wrong | extracted | 0, 0 and 0 | 0 | 0 |
 | first OTA phase margin, common mode | at least 60 deg | extracted | 91.1 deg | 91.9 deg | 92.2 deg |
 | second OTA phase margin, differential | at least 60 deg | extracted | 84.5 deg | 85.1 deg | 84.5 deg |
 | second OTA phase margin, common mode | at least 60 deg | extracted | 88.7 deg | 89.2 deg | 88.7 deg |
@@ -65,25 +71,36 @@ configuration, which ended in SIGNOFF PASS.
 | first OTA gain flatness over +-0.3 V a side | at most 0.0015 | extracted | 0.00015 | 0.00012 | 0.00029 |
 | first OTA gain flatness over +-0.38 V a side | at most 0.0015 | extracted | 0.00034 | 0.00024 | 0.00078 |
 | the same at 1.62 V, and slow at 85 C | at most 0.0015 | extracted | | 0.00075 (85 C) | 0.00097 (1.62 V) |
-| largest settled v1 a side, -0.5 and +0.5 pF | at most 0.316 V | extracted | 0.311 V, 0.298 V | | |
+| largest settled v1 a side, -0.5 and +0.5 pF | at most 0.316 V | extracted | 0.138 V, 0.148 V | | |
 | gap from P1D to P2, and from P2D to P1 | at least 10 ns | | 18.2 ns, 18.2 ns | 25.4 ns, 26.8 ns | 14.3 ns, 13.6 ns |
 | advance of P1 over P1D, and of P2 over P2D | at least 5 ns | | 10.3 ns, 10.8 ns | 14.6 ns, 16.5 ns | 7.7 ns, 7.7 ns |
 | time left in the comparator's window | at least 2 ns | | 14.7 ns | 21.4 ns | 10.8 ns |
+| decimator testbench failures, 123 words | none | RTL, Icarus | 0 | | |
+| unknown decimator outputs after reset | none | RTL, Icarus | 0 | | |
+| decimator route violations | none | OpenROAD, sky130hd | 0 | | |
+| decimator setup and hold slack, 5 % derate | at least 0 | OpenROAD, sky130hd | | 1535.2 ns, 1.09 ns (slow) | 1555.2 ns, 0.20 ns (fast) |
 | area of the first integrator (integrator1.area_um2) | | layout | 58,523 um2 | | |
 | wiring capacitance of the first integrator (integrator1.wiring_fF) | | layout | 2,469 fF | | |
 
 The supply power is judged at tt only, and the reference current is reported
-apart from it. The first integrator's flatness is held over 0.38 V a side,
-1.2 times the largest settled v1, and two of those rows hold it at fast-hot
-and 1.62 V and with slow transistors at 85 C, two crossings of the
-specification's ranges. The other crossings are in doc/crossings.md. The kaycapsigma run ended
-in SIGNOFF OPEN with only the rows in signoff/pending open. Both planted
-faults were caught: with the bias start-up device disconnected the bias never
-settled within the 80 us that the bench counts, at every corner and ramp, and
-with one CFB1 unit wired into CINT1 LVS refused the first integrator (39 units
-of CINT1 and one of CFB1 on the P side). The MOSFET count, the CPU time of
-every bench, the settled swing at every corner and the switch on-resistance
-sweep are in doc/measurements.md.
+apart from it. The model's SNDR peaks at the top of its sweep (-0.5 dBFS),
+and the stretch rows (84 dB and -86 dBc) are met at both model corners. The
+modulator and full-scale runs use reltol=1e-4, at which every comparator
+decision follows the sign of v2. The TEST runs stay at reltol=1e-3 to keep CI
+within its time, and in them 64 to 150 of the 544 decisions read go the wrong
+way; their densities move by up to three counts against tighter runs
+(doc/measurements.md and signoff/pending). The first integrator's flatness
+is held over 0.38 V a side, and two of those rows hold it at fast-hot and
+1.62 V and with slow transistors at 85 C, two crossings of the
+specification's ranges. The other crossings are in doc/crossings.md. The
+kaycapsigma run ended in SIGNOFF OPEN with only the items in signoff/pending
+open. Of the planted faults, the bias start-up device disconnected, one CFB1
+unit wired into CINT1, and a comb stage that adds were caught (bias_settle,
+LVS, logic_bench). The first OTA's loads drawn at L = 0.5 um were caught by
+its DC gain (39.6 to 39.9 dB against 40), but not by the model's SNDR, which
+fell by about 3 dB and stayed above 76 dB; signoff/pending lists that miss.
+The MOSFET count, the CPU time of every bench, the settled swing and the
+switch on-resistance sweep are in doc/measurements.md.
 
 ## Quick start
 

@@ -15,7 +15,7 @@ every figure below is raw.
 Each figure names the run that made it and whether it comes from the
 real-number model, from the schematics, or from the extracted layout of the
 first integrator with every other block from its schematic ("extracted"
-below). RUN_NAME names the CI run in the README.
+below). the CI run of commit f1d5e42 names the CI run in the README.
 
 ## Pins
 
@@ -88,15 +88,15 @@ These are the design values. The measured transfer at the corners follows.
 ### Transfer and power on transistors
 
 Extracted, 256 counted cycles after 32 settling cycles, from
-`signoff run signoff/kaycapsigma.toml` in RUN_NAME.
+`signoff run signoff/kaycapsigma.toml` in the CI run of commit f1d5e42.
 
 | parameter | condition | ss_cold | tt | ff_hot | unit |
 |---|---|---|---|---|---|
-| ones-density | dC = +0.25 pF | DENSITY_SS | DENSITY_TT | DENSITY_FF | |
-| ones-density | dC = -0.5 pF | | DENSITY_M050 | | |
-| supply power | clocking included | POWER_SS | POWER_TT | POWER_FF | uW |
-| VREFP current | | REFP_SS | REFP_TT | REFP_FF | uA |
-| bias start-up | from the end of a 1 us supply ramp | BIAS_SS | BIAS_TT | BIAS_FF | us |
+| ones-density | dC = +0.25 pF | 0.6565 | 0.6718 | 0.6915 | |
+| ones-density | dC = -0.5 pF | | 0.1561 | | |
+| supply power | clocking included | 39.5 | 55.4 | 81.8 | uW |
+| VREFP current | | 6.71 | 6.43 | 6.13 | uA |
+| bias start-up | from the end of a 1 us supply ramp | 0.71 | 0.66 | 0.49 | us |
 
 ### Signal band (model)
 
@@ -106,16 +106,16 @@ same corner (extracted first integrator): the gain staircase of both OTAs,
 each loop's time constant and feedback factor, the slew rate with the
 largest real charge step, the OTA noise densities from .noise, and every
 capacitance of the charge balance, from `signoff run
-signoff/kaycapsigma.toml` (bench model) in RUN_NAME. The tone is at
+signoff/kaycapsigma.toml` (bench model) in the CI run of commit f1d5e42. The tone is at
 101.6 Hz, and the band is 1 kHz.
 
 | parameter | condition | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
-| peak SNDR | largest over -40 to -0.5 dBFS, noise on | SNDR_SS | SNDR_FF | dB |
-| input level at the peak | | PEAKLEVEL_SS | PEAKLEVEL_FF | dBFS |
-| THD | -6 dBFS, harmonics 2 to 9, noise off | THD_SS | THD_FF | dBc |
-| in-band input noise (estimate) | kT/C and OTA noise, fclk/65,536 to 1 kHz | NOISE_SS | NOISE_FF | aF rms |
-| SNR at -3 dBFS from that estimate | | NSNR_SS | NSNR_FF | dB |
+| peak SNDR | largest over -40 to -0.5 dBFS, noise on | 88.3 | 87.0 | dB |
+| input level at the peak | | -0.5 | -0.5 | dBFS |
+| THD | -6 dBFS, harmonics 2 to 9, noise off | -100.7 | -101.4 | dBc |
+| in-band input noise (estimate) | kT/C and OTA noise, fclk/65,536 to 1 kHz | 16.8 | 18.5 | aF rms |
+| SNR at -3 dBFS from that estimate | | 83.5 | 82.6 | dB |
 
 The noise figure is an estimate from .noise and kT/C, because ngspice has no
 periodic noise analysis and its devices are silent in transient. It takes
@@ -129,18 +129,20 @@ generators, so its SNDR includes them.
 ![Spectrum at -6 dBFS](model_spectrum.png)
 
 Both plots come from the model bench at ss_cold and ff_hot, made by
-`make plots` (MODEL_PLOT_RUN).
+`make plots`, whose runs gave the same figures as the CI run. The peak lies
+at the top of the sweep, so the model shows no overload up to -0.5 dBFS. In
+the spectrum a full-scale sine reads 0 dBFS in its own bin.
 
 The model agrees with the transistors on the +0.25 pF run at every corner:
-the same 288 cycles give densities within AGREEMENT_MAX of each other (row
+the same 288 cycles give densities within 0.0041 of each other (row
 model_agreement, at most 0.016). The first integrator's leak a cycle,
-measured on the transistors with the input charge held, is LEAK_MIN to
-LEAK_MAX of the model's prediction (row model_leak).
+measured on the transistors with the input charge held, is 0.979 to
+1.002 of the model's prediction (row model_leak).
 
 ## Power
 
-At tt the modulator draws about 31 uA from VDD, POWER_TT uW with its
-clocking, and about REFP_TT uA from VREFP. The reference current is reported
+At tt the modulator draws about 31 uA from VDD, 55.4 uW with its
+clocking, and about 6.43 uA from VREFP. The reference current is reported
 apart from the supply power. The decimator's power is not simulated.
 
 ## Test mode
@@ -161,8 +163,8 @@ A tester can read two known densities with no sensor attached.
 A part outside either window fails. Sample BS while CLK is low. The fourth
 word after the settling cycles covers only bits of the new polarity. With
 five mismatch samples at each corner, the simulated densities (extracted,
-RUN_NAME) stayed between TESTHIGH_MIN and TESTHIGH_MAX for TPOL low and
-between TESTLOW_MIN and TESTLOW_MAX for TPOL high. These runs use the loose
+the CI run of commit f1d5e42) stayed between 0.7343 and 0.7501 for TPOL low and
+between 0.2461 and 0.2655 for TPOL high. These runs use the loose
 tolerance of doc/measurements.md, under which a count can move by about one.
 
 ## Layout
@@ -180,6 +182,6 @@ LVS.
 The picture is rendered from the built GDS by `make picture`.
 
 The decimator goes through the kit's stock OpenROAD flow on sky130hd by
-`bash flow/run.sh` (DECIMATOR_CELLS cells). It routes with no violation and
+`bash flow/run.sh` (2,065 cells on a die of 31,347 um2 cells). It routes with no violation and
 meets setup and hold at the slow and fast corners with a 5 % derate at
 512 kHz (doc/decimator.md).

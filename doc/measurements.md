@@ -84,6 +84,46 @@ tt,ss_cold,ff_hot --samples 5`). Every sample stayed inside both windows, and
 the project's configuration now uses it. The CPU table below gives the time
 of each bench in the CI run.
 
+### Comparator decisions and the loop tolerance
+
+The bit counts above were compared between settings, but not checked against
+the comparator's input. In a 64-cycle run at reltol=1e-3 with the trapezoidal
+rule, 8 of 63 decisions at -0.5 pF and 10 of 63 at +0.25 pF disagreed with
+the sign of v2 by more than 5 mV, because one time step spanned the strobe
+and the latch's regeneration (doc/failures/comparator-loop-steps.md, which
+holds the table of the settings tried). At reltol=1e-4 none did. Breakpoints
+every 0.25 ns around each strobe also cleared them, at the same cost, and
+Gear integration, trtol=1, chgtol=1e-16 and reltol=3e-4 did not.
+
+The modulator and fullscale benches therefore set reltol=1e-4, and each loop
+bench prints decisions_wrong, the count of decisions in its counted window
+that disagree with the sign of v2 by more than 5 mV (benches/measure/decisions.spice,
+with known-answer tests). Rows decisions_p025, decisions_m050 and
+decisions_p050 hold it at zero. A 288-cycle run then takes about 445 s
+against 138 s. The testmode bench, 15 runs of 576 cycles, stays at
+reltol=1e-3 to keep CI within its time (at 1e-4 one sample took 885 to 927 s,
+and the 15 samples alone would take about 230 CPU minutes). Its counts move
+by up to three (0.012) against the tighter runs, as the table below shows,
+and the sample at ff_hot that read 0.7345, one count above the window, reads
+0.7462 at 1e-4. It prints decisions_wrong without a row.
+
+| run | reltol | TPOL low | TPOL high | decisions_wrong |
+|---|---|---|---|---|
+| modulator, +0.25 pF, tt | 1e-3 | 0.6718 | | not read |
+| modulator, +0.25 pF, tt | 1e-4 | 0.6718 | | 0 |
+| testmode, tt, sample 1 | 1e-3 | 0.7462 | 0.2500 | not read |
+| testmode, tt, sample 1 | 1e-4 | 0.7499 | 0.2540 | not read |
+| testmode, tt, sample 2 | 1e-3 | 0.7382 | 0.2538 | not read |
+| testmode, tt, sample 2 | 1e-4 | 0.7460 | 0.2540 | not read |
+| testmode, ff_hot, sample 2 | 1e-3 | 0.7345 | 0.2540 | not read |
+| testmode, ff_hot, sample 2 | 1e-4 | 0.7462 | 0.2540 | not read |
+
+The 1e-3 rows come from the CI run of commit ab80f77 and the 1e-4 rows from
+`signoff sim signoff/kaycapsigma.toml modulator testmode --corner tt` and
+`signoff sim signoff/kaycapsigma.toml testmode --corner ff_hot --samples 5`
+with the configuration's reltol set to 1e-4 in a copy, stopped after the
+samples shown. Those copies were made before the decision count was added.
+
 ## Switch on-resistance
 
 `make switch-sweep` sweeps the level that each transmission-gate size passes
@@ -122,9 +162,15 @@ with Gear integration and KLU.
 | +0.5 pF | ss_cold | 0.8087 | 0.220 V | 0.329 V |
 | +0.5 pF | ff_hot | 0.8789 | 0.262 V | 0.584 V |
 
-The same tt runs with the trapezoidal rule, which the configuration now uses
+The same tt runs with the trapezoidal rule
 (`signoff sim signoff/kaycapsigma.toml fullscale --corner tt --at dcap=-0.5p,0.5p`),
-read 0.311 V at -0.5 pF (density 0.1641) and 0.298 V at +0.5 pF (0.8437). The
+read 0.311 V at -0.5 pF (density 0.1641) and 0.298 V at +0.5 pF (0.8437).
+All of these ran at reltol=1e-3, where some decisions went the wrong way,
+and the swings below this paragraph are larger than the circuit's for that
+reason. At reltol=1e-4, which the fullscale bench now sets, with no wrong
+decision, v1 reads 0.138 V a side at -0.5 pF (density 0.1561) and 0.148 V at
++0.5 pF (0.8437), and v2 0.097 V and 0.115 V (tt, `signoff sim
+signoff/kaycapsigma.toml fullscale --corner tt`). The
 settled v1 takes levels 17 mV apart. In the -0.5 pF run its mean is -0.072 V,
 the level that the second integrator's feedback holds, its standard deviation
 0.078 V, and 0.311 V is one sample of 256, the next being 0.294 V. The
@@ -198,37 +244,61 @@ ss_cold and 1 of 5 at ff_hot, seen in
 The row decision_left is judged without mismatch, as the decision time of the
 latch itself.
 
+## Model speed
+
+One 65,536-sample record of the model (with 512 settling cycles, noise on)
+took 0.104 s of CPU at tt and ss_cold and 0.107 s at ff_hot, as the model bench
+printed it (model_cpu_s_per_record), after a Verilator build of about 20 s
+that the bench makes once a run. That is 1.6 us a sample. One 288-cycle run
+of the modulator bench on the transistors took 545 to 566 s of ngspice time
+at reltol=1e-4 in the same CI run, 1.9 s a cycle, so the model runs about
+1.2 million times faster a sample. Both figures come from the CI run below,
+read from the model bench's log (`python3 model/bench.py` under `signoff
+run`) and from ngspice's elapsed time in the modulator's run.log; the machine
+was running 7 to 9 jobs on 8 cores.
+
 ## CI
 
-`env HOME= CI=true bash .ci/run` in a fresh clone of commit ab80f77, a
-sibling of the shared folder, exited 0 after 853 s (14.2 minutes) of wall
-time on 8 cores, with 5,173 CPU seconds of user time (86 CPU minutes), as
-`/usr/bin/time` read it. The two configurations run side by side,
-kaycapsigma on 7 cores and integrator1 on one. On a machine with 2 cores the
-same work would take about 45 minutes.
+`env HOME= CI=true bash .ci/run` in a fresh clone of commit f1d5e42, a
+sibling of the shared folder, exited 0 after 1,780 s (29.7 minutes) of wall
+time on 8 cores, with 10,286 CPU seconds of user time (171 CPU minutes), as
+`/usr/bin/time` read it. For its first 8 minutes two more ngspice runs of
+the accuracy check above shared the machine. The two configurations run side
+by side, kaycapsigma on 7 cores and integrator1 on one (now 8 and one). On a machine with 2
+cores the same work would take about 90 minutes.
 
 The table below is the output of `python3 scripts/cpu_table.py
 build/signoff/kaycapsigma build/signoff/integrator1` in that clone after the
-run. Each run is timed from the start of its ngspice process to the last write
-of its log, one thread a run and 8 runs on 8 cores, and ngspice's own elapsed
-time agrees within 0.1 s where it prints one.
+run, with the command benches, the agreement step and the flow added from
+their logs (from the start of each command to the last write of its log).
+Each ngspice run is timed from the start of its process to the last write of
+its log, one thread a run, and parameters.py runs two decks at a time.
 
 | configuration | bench or fault | runs | corners and settings | seconds a run | seconds in all |
 |---|---|---|---|---|---|
-| kaycapsigma | modulator | 3 | tt, ss_cold, ff_hot | 138 | 415 |
-| kaycapsigma | fullscale | 2 | tt at -0.5 and +0.5 pF | 156 | 311 |
-| kaycapsigma | testmode | 15 | 5 mismatch samples at each corner, 576 cycles a run | 280 | 4,199 |
-| kaycapsigma | ota1_loop | 3 | tt, ss_cold, ff_hot | 2 | 6 |
-| kaycapsigma | ota2_loop | 3 | tt, ss_cold, ff_hot | 2 | 6 |
-| kaycapsigma | ota1_dc | 8 | each corner over 0.3 and 0.38 V, ff_hot at 1.62 V, ss_cold at 85 C | 18 | 146 |
-| kaycapsigma | bias_startup | 6 | each corner at ramps of 1 and 100 us | 1 | 3 |
-| kaycapsigma | clockgen | 3 | tt, ss_cold, ff_hot | 7 | 20 |
-| kaycapsigma | comparator | 3 | tt, ss_cold, ff_hot | 19 | 57 |
-| kaycapsigma | fault bias_startup_open | 6 | reruns bias_settle at each corner and ramp | 1 | 3 |
-| integrator1 | integrator1_loop | 3 | tt, ss_cold, ff_hot | 6 | 19 |
+| kaycapsigma | modulator | 3 | tt, ss_cold, ff_hot, reltol=1e-4 | 556 | 1,668 |
+| kaycapsigma | modulator's agreement step (parameters and model) | 3 | after each modulator run | 64 | 191 |
+| kaycapsigma | fullscale | 2 | tt at -0.5 and +0.5 pF, reltol=1e-4 | 515 | 1,031 |
+| kaycapsigma | testmode | 15 | 5 mismatch samples at each corner, 576 cycles a run, reltol=1e-3 | 418 | 6,277 |
+| kaycapsigma | model | 3 | tt, ss_cold, ff_hot: parameters, leak run, 10 records | 60 | 179 |
+| kaycapsigma | ota1_loop | 3 | tt, ss_cold, ff_hot | 3 | 10 |
+| kaycapsigma | ota2_loop | 3 | tt, ss_cold, ff_hot | 3 | 10 |
+| kaycapsigma | ota1_dc | 8 | each corner over 0.3 and 0.38 V, ff_hot at 1.62 V, ss_cold at 85 C | 26 | 210 |
+| kaycapsigma | bias_startup | 6 | each corner at ramps of 1 and 100 us | 1 | 6 |
+| kaycapsigma | clockgen | 3 | tt, ss_cold, ff_hot | 9 | 27 |
+| kaycapsigma | comparator | 3 | tt, ss_cold, ff_hot | 31 | 92 |
+| kaycapsigma | logic | 1 | no corner, Icarus | 4 | 4 |
+| kaycapsigma | flow | 1 | no corner, OpenROAD on 2 cores (wall time) | 255 | 255 |
+| kaycapsigma | fault bias_startup_open | 6 | reruns bias_settle at each corner and ramp | 1 | 8 |
+| kaycapsigma | fault ota1_short_load_gain | 3 | reruns ota1_dc_gain at each corner | 48 | 144 |
+| kaycapsigma | fault ota1_short_load_sndr | 2 | reruns the model bench at ss_cold and ff_hot | about 60 | about 120 |
+| kaycapsigma | fault comb_sign | 1 | reruns the logic bench | 4 | 4 |
+| integrator1 | integrator1_loop | 3 | tt, ss_cold, ff_hot | 12 | 37 |
 | integrator1 | fault swapped_unit | | rebuilds the layout and reruns LVS, no simulation | | |
 
-The 288-cycle runs took 141.6 s at tt, 130.5 s at ss_cold and 143.1 s at
-ff_hot, within the budget of 3 CPU minutes, so that item is closed. The
-test-mode runs take four fifths of the whole. The layout, DRC, LVS and
-extraction of the first integrator took about 15 s in each configuration.
+A test-mode run took 418 s here against 280 s in the CI run of commit
+ab80f77, because the machine was loaded beyond its cores and the runs now
+save v2 for the decision count. The test-mode runs are three fifths of the
+whole, and the modulator and full-scale runs at reltol=1e-4 a quarter. The
+signoff scheduler started the second full-scale run late, so the wall time
+ended within 20 s of the 30-minute budget.

@@ -124,6 +124,91 @@ about 0.1 s of CPU against about 4 s in Icarus, and its build takes about
 20 s of CPU once. The model also compiles in Icarus 13 with -g2012
 (`--simulator icarus`).
 
+## Parameters from the transistors
+
+model/parameters.py simulates every parameter at the corner of the header
+that signoff writes, on the netlists that signoff supplies (the first
+integrator extracted, the other cells from their schematics), and writes
+parameters.txt and leak.txt into the run folder. It drops the corner
+header's solver options, because KLU breaks .noise and stalls the DC sweeps,
+and each deck sets its own tolerances. The runs are:
+
+| parameters | run |
+|---|---|
+| cx1, cx1_test, test_dcap, cfb1, cx2, cs2, cfb2, cg1, cg2 | ac at 10 kHz, C = Im(Y)/omega, with P1 and P2 off and P1D on, so every bottom plate is held |
+| cint1, cint2, cl1, cl2 | the same in the integrating phase |
+| ota*_vout_I, ota*_inv_gain_I | DC sweeps of each OTA held in its integrating phase, 1/A as the secant (vin(v) - vin(-v)) / 2v |
+| int*_tau, int*_beta | loop gain broken at the OTA drains in the integrating phase; tau = 1 / (2 pi f_c) |
+| int*_gm | the pair's transconductance from the same ac run |
+| int*_sr | the steepest 10 ns slope of a transient with dC = -0.5 pF and the bit held against it |
+| ota*_noise_white, ota*_noise_flicker | .noise, input-referred, fitted to K/f + W from 1 Hz to 1 MHz |
+| comp_offset | a slow ramp at the comparator's input through 35 kOhm and 0.79 pF |
+| leak.txt | the first integrator preloaded by three cycles of a held bit, each way, then 16 cycles with P1D and P2D held while P1 and P2 switch, halved difference of the two runs |
+
+CX includes the sensor and pin capacitance through the isolation switch, CCM,
+CFB1, the test-pair switches, the top-plate switches, the 60 fF route and the
+extracted wiring: 8.05 pF at tt against a hand sum of 7.81 pF
+(2 + 3 + 2.02 + 0.725 + 0.06 pF). The table gives the main parameters of the
+CI run of commit f1d5e42, from parameters.txt of the model bench at each
+corner.
+
+| parameter | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| CINT1 a side (cint1) | pF | 13.881 | 15.652 | 12.223 |
+| CFB1 a side (cfb1) | pF | 0.725 | 0.818 | 0.637 |
+| CX1, reset at the first summing node (cx1) | pF | 8.048 | 8.369 | 7.730 |
+| CX1 in TEST mode (cx1_test) | pF | 5.005 | 5.586 | 4.448 |
+| CG1, not reset (cg1) | pF | 5.524 | 5.606 | 5.473 |
+| CL1, first OTA load (cl1) | pF | 1.631 | 1.741 | 1.520 |
+| CS2 (cs2) | pF | 0.570 | 0.643 | 0.501 |
+| CINT2 (cint2) | pF | 1.173 | 1.317 | 1.038 |
+| CFB2 (cfb2) | fF | 60.1 | 69.3 | 51.6 |
+| first loop tau (int1_tau) | ns | 79.4 | 89.6 | 70.4 |
+| first loop beta (int1_beta) |  | 0.504 | 0.527 | 0.478 |
+| OTA1 gm (int1_gm) | uS | 214 | 194 | 240 |
+| first integrator slew rate (int1_sr) | V/us | 1.97 | 1.53 | 2.63 |
+| second loop tau (int2_tau) | ns | 49.3 | 55.7 | 42.6 |
+| second integrator slew rate (int2_sr) | V/us | 7.14 | 5.99 | 5.92 |
+| OTA1 1/A at zero output (ota1_inv_gain_0) |  | 0.00566 | 0.00567 | 0.00575 |
+| OTA1 input noise, white (ota1_noise_white) | nV/sqrt(Hz) | 17.8 | 17.1 | 18.8 |
+| OTA1 input noise at 1 Hz, flicker (ota1_noise_flicker) | uV/sqrt(Hz) | 1.21 | 1.15 | 1.29 |
+| comparator offset (comp_offset) | uV | 36 | -64 | -63 |
+
+Every run took the first integrator from its extraction. The staircase has
+13 points from 0 to 1.2 V differential on the first OTA; its 1/A at 0.8 V
+differential (0.4 V a side) is 0.00608, 0.00596 and 0.00684 at tt, ss_cold
+and ff_hot. parameters.py took 64 to 73 CPU seconds a corner.
+
+## The model bench
+
+The command bench model (`python3 model/bench.py`) runs parameters.py at its
+corner, builds the model, and then:
+
+1. runs the model's leak run from the transistors' leak_v0 and prints
+   leak_measured, leak_model and their ratio leak_ratio (row model_leak);
+2. sweeps a tone at 101.5625 Hz (bin 13 of 65,536) at -40, -20, -10, -6, -3,
+   -2, -1 and -0.5 dBFS with the noise generators on, refines near the peak
+   and prints sndr_peak_db and its level sndr_peak_dbfs (row sndr);
+3. runs -6 dBFS with the noise generators off and prints thd_dbc from
+   harmonics 2 to 9 (row thd);
+4. prints the in-band noise estimate from kT/C and .noise (ktc_af,
+   ota_thermal_af, ota_flicker_af, inband_noise_af and the SNR at -3 dBFS
+   that it gives).
+
+model/spectrum.py reads each record under a periodic Hann window. It sums the
+tone's bin and two on each side as signal, leaves out DC and two bins above
+it, and counts every other bin up to 1 kHz as noise and distortion. THD sums
+the same five bins around each harmonic. tests/test_model_measures.py checks
+it on synthetic records with a known SNR and third harmonic, at twice the
+amplitude and with the harmonic on the wrong bin, and on missing, garbled and
+short records.
+
+The modulator bench runs model/agreement.py after each transistor run. It
+simulates the parameters at the same corner from the deck that signoff ran,
+runs the model on the same stimulus (+0.25 pF, 32 settling and 256 counted
+cycles, noise on, seed 1) and prints density_model and density_error, the
+absolute difference from the transistors' density (row model_agreement).
+
 ## Nominal stimulus set
 
 model/nominal.txt is a stimulus set for the logic bench and for checks of the

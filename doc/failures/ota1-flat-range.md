@@ -35,3 +35,13 @@ extracted first integrator (`signoff sim signoff/kaycapsigma.toml fullscale
 with the numerics. The flatness is now held over 0.38 V a side, more than 1.2
 times 0.311 V, where it reads at most 0.0011 at every corner and crossing, and
 the swing rows hold v1 at 0.316 V, the flat range over 1.2.
+
+## Later reading
+The swing figures above came from runs at reltol=1e-3, in which the
+comparator's latch settled on the wrong side of v2 in some cycles
+(doc/failures/comparator-loop-steps.md), so v1 and v2 swung further than the
+circuit makes them. At reltol=1e-4, with every decision following the sign of
+v2, the largest settled v1 is 0.138 V a side at -0.5 pF and 0.148 V at
++0.5 pF (tt, extracted first integrator, `signoff sim
+signoff/kaycapsigma.toml fullscale --corner tt`). a1 = 0.105 is kept, and the
+first OTA is now flat over more than twice the swing that it carries.
