@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import simulate  # noqa: E402
+from bench import BenchError, simulate_parameters  # noqa: E402
 from measures import density_error  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -77,12 +77,7 @@ def main():
         work.mkdir(exist_ok=True)
         (work / "header.spice").write_text(corner_header(deck))
         print("agreement: simulating the model's parameters", flush=True)
-        done = subprocess.run([sys.executable, str(HERE / "parameters.py"), "--header", str(work / "header.spice"),
-                               "--netlist", str(folder / "cells.spice"), "--out", str(work)],
-                              capture_output=True, text=True)
-        (work / "parameters.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise AgreementError(f"parameters.py failed: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+        simulate_parameters(work / "header.spice", folder / "cells.spice", work)
 
         # Run the model on the same stimulus and count its ones
         simulate.build(work / "build")
@@ -92,7 +87,7 @@ def main():
             raise AgreementError(f"the model gave {len(bits)} bits, not {count}")
         density_model = sum(bits) / count
         error = density_error(density_model, density)
-    except (AgreementError, simulate.ModelError, ValueError, OSError) as failure:
+    except (AgreementError, BenchError, simulate.ModelError, ValueError, OSError) as failure:
         print(f"agreement: error: {failure}", file=sys.stderr)
         return 1
     print(f"density_model = {density_model:.6f}")

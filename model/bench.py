@@ -36,18 +36,18 @@ class BenchError(Exception):
     pass
 
 
+def simulate_parameters(header, netlist, folder):
+    """Run parameters.py at the header's corner into folder, keeping its log."""
+    done = subprocess.run([sys.executable, str(HERE / "parameters.py"), "--header", str(header),
+                           "--netlist", str(netlist), "--out", str(folder)], capture_output=True, text=True)
+    (Path(folder) / "parameters.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"parameters.py failed: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+
+
 def read_pairs(path):
-    """Read name=value lines."""
-    pairs = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        name, equals, value = line.partition("=")
-        if not equals:
-            raise BenchError(f"{path}:{number} is not a name=value line")
-        try:
-            pairs[name.strip()] = float(value)
-        except ValueError:
-            raise BenchError(f"{path}:{number} has no number") from None
-    return pairs
+    """Read a name=value file into a dictionary of numbers."""
+    return {name: float(value) for name, value in simulate.read_parameters(path)}
 
 
 def noise_estimate(parameters):
@@ -102,12 +102,7 @@ def main():
     try:
         # Simulate the parameters and the leak run at this corner
         print("model bench: simulating the parameters", flush=True)
-        done = subprocess.run([sys.executable, str(HERE / "parameters.py"), "--header", os.environ["SIGNOFF_HEADER"],
-                               "--netlist", os.environ["SIGNOFF_NETLIST"], "--out", str(folder)],
-                              capture_output=True, text=True)
-        (folder / "parameters.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise BenchError(f"parameters.py failed: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+        simulate_parameters(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
         parameters = read_pairs(folder / "parameters.txt")
         leak = read_pairs(folder / "leak.txt")
 

@@ -60,8 +60,9 @@ clk.
 `bash tests/logic/run.sh` runs the testbench and the reset test in Icarus
 Verilog. The testbench drives directed streams (all zeros, all ones, the TEST
 densities 0.75 and 0.25, 0.5, two steps, a reset inside a word and a
-pseudo-random stream) and a stand-in for the modulator model across full scale,
-in TEST mode and on a ramp. It checks every clock. Each word must equal a
+pseudo-random stream) and the real-number modulator model across full scale,
+in TEST mode and on a ramp. The model runs there at its nominal stimulus set
+(model/nominal.txt) with its noise off, as a stimulus that is never judged. It checks every clock. Each word must equal a
 direct sinc-cubed sum of the bits, computed in the testbench from three
 convolved boxcars, and the word of a repeating pattern must reach the value in
 the table above from the third word on. The reset test counts every unknown
