@@ -164,8 +164,10 @@ A part outside either window fails. Sample BS while CLK is low. The fourth
 word after the settling cycles covers only bits of the new polarity. With
 five mismatch samples at each corner, the simulated densities (extracted,
 the CI run of commit f1d5e42) stayed between 0.7343 and 0.7501 for TPOL low and
-between 0.2461 and 0.2655 for TPOL high. These runs use the loose
-tolerance of doc/measurements.md, under which a count can move by about one.
+between 0.2461 and 0.2655 for TPOL high. These CI runs keep the loose
+tolerance of doc/measurements.md, under which some comparator decisions go
+the wrong way and a count can move by up to three. The same 15 samples at
+the tighter tolerance read 0.7345 to 0.7501 and 0.2538 to 0.2579.
 
 ## Layout
 

@@ -118,6 +118,22 @@ and the sample at ff_hot that read 0.7345, one count above the window, reads
 | testmode, ff_hot, sample 2 | 1e-3 | 0.7345 | 0.2540 | not read |
 | testmode, ff_hot, sample 2 | 1e-4 | 0.7462 | 0.2540 | not read |
 
+All 15 test-mode samples were then run at reltol=1e-4 with the decision
+count, in a copy of commit f1d5e42 whose configuration sets reltol=1e-4
+(`signoff sim signoff/kaycapsigma.toml testmode --corner tt,ss_cold,ff_hot
+--samples 5 -j 8`, 2,225 s of wall time and 15,452 CPU seconds on 8 cores,
+about 1,000 to 1,180 s a run). TPOL low read 0.7421 to 0.7501 at tt, 0.7421
+to 0.7499 at ss_cold and 0.7345 to 0.7423 at ff_hot, and TPOL high 0.2538 to
+0.2579 everywhere, all inside their windows. decisions_wrong read 0 to 9 of
+544 decisions a run (9, 0, 0, 9 and 8 at ss_cold; 6, 0, 0, 5 and 1 at tt; 3,
+0, 0, 1 and 5 at ff_hot), against 64 to 150 at reltol=1e-3 in the CI run.
+Those runs were not examined decision by decision. The measure reads v2 in
+the middle of phase 1, and v2 moves by up to 8.7 mV there from its value at
+the strobe (64 cycles at reltol=1e-4), so a decision near zero can count
+although it was right. The ff_hot sample 2, which read 0.7462 in the earlier
+copy at 1e-4, reads 0.7423 here: the extra source of the decision gate moves
+the time steps, and the count moves by one or two, as a 256-cycle count can.
+
 The 1e-3 rows come from the CI run of commit ab80f77 and the 1e-4 rows from
 `signoff sim signoff/kaycapsigma.toml modulator testmode --corner tt` and
 `signoff sim signoff/kaycapsigma.toml testmode --corner ff_hot --samples 5`
