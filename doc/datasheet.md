@@ -122,7 +122,10 @@ periodic noise analysis and its devices are silent in transient. It takes
 kT/C as 4 kT CX of differential charge a cycle, the first OTA's thermal noise
 over the loop's noise bandwidth, and its flicker noise from the first bin of
 the record to 1 kHz. The model injects the same sources from seeded
-generators, so its SNDR includes them.
+generators, so its SNDR includes them. Its SNDR at -3 dBFS (about 86 dB at
+ss_cold and 85 dB at ff_hot in the sweep) lies about 2 dB above the SNR that
+the estimate gives there. Leaving out the lowest bins of the record explains
+less than 0.5 dB of that, and the rest was not analysed.
 
 ![SNDR against input level](model_sndr.png)
 
