@@ -12,7 +12,6 @@ def density_error(model, transistor):
     return abs(model - transistor)
 
 
-
 def leak_per_cycle(v0, values):
     """Return the fractional decay a cycle of a run that starts at v0."""
     if not values:

@@ -130,8 +130,8 @@ class Clock:
         p2d_level = 0 if active[0] else 1
         for k, is_active in enumerate(active):
             t0 = self.start(k)
-            edges["p1"] += [(t0 + GAP / 2, 1), (t0 + self.half - GAP / 2 - ADVANCE, 0)]
-            edges["p2"] += [(t0 + self.half + GAP / 2, 1), (t0 + self.period - GAP / 2 - ADVANCE, 0)]
+            edges["p1"] += [(self.p1_on(k), 1), (t0 + self.half - GAP / 2 - ADVANCE, 0)]
+            edges["p2"] += [(self.p2_on(k), 1), (self.p2_off(k), 0)]
             if is_active:
                 if p2d_level:
                     edges["p2d"].append((t0 - GAP / 2, 0))
@@ -155,18 +155,14 @@ class Clock:
         initial = {"p1": 0, "p2": 0, "p1d": 0, "p2d": p2d_start}
         lines = ["* Clock phases from sources through 100 Ohm with 5 ns edges"]
         for name in ("p1", "p2", "p1d", "p2d"):
-            level = initial[name]
+            start = level = initial[name]
             points = []
             for t, new in sorted(edges[name]):
                 if t - EDGE / 2 <= 0:
-                    level = new
+                    start = level = new
                     continue
                 points += [(t - EDGE / 2, level), (t + EDGE / 2, new)]
                 level = new
-            start = initial[name]
-            for t, new in sorted(edges[name]):
-                if t - EDGE / 2 <= 0:
-                    start = new
             for suffix, invert in (("", False), ("b", True)):
                 def value(x):
                     return f"{{{(1 - x) if invert else x}*vdd}}"
