@@ -81,7 +81,7 @@ that now covers it. A run that is not built yet is named as such.
      - The pair is sized near the noise optimum (1,190 um2 a device, about 5 pF),
        beta counts the gate capacitance and gm is about 210 uS.
      - row ota1_pm; row sndr and the in-band noise estimate of the model bench
-       (16.8 and 18.5 aF rms at ss_cold and ff_hot).
+       (15.6 and 17.3 aF rms at ss_cold and ff_hot, in the bins that the spectrum counts).
    * - R8
      - With small capacitor units the cap corners and the count spread the
        +0.25 pF density across the whole window.
@@ -104,7 +104,7 @@ that now covers it. A run that is not built yet is named as such.
      - minor
      - corrected to about 81 dB at -3 dBFS; the stretch row waits for the chopped
        first integrator.
-     - stretch row sndr_stretch through the model, printed (88.3 and 87.0 dB, from the model).
+     - stretch row sndr_stretch through the model, printed (86.5 and 85.5 dB over 16 seeds, from the model).
    * - R11
      - The MIM area counted plates only.
      - minor

@@ -29,14 +29,17 @@ def read_sweep(folder):
         rows = list(csv.DictReader(handle))
     if not rows:
         sys.exit(f"plot: {path} holds no row")
-    return [float(row["input_dbfs"]) for row in rows], [float(row["sndr_db"]) for row in rows]
+    columns = ("input_dbfs", "sndr_db", "record_lowest_db", "record_highest_db")
+    return [[float(row[name]) for row in rows] for name in columns]
 
 
 def plot_sweep(folders, labels, out):
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=110)
     for folder, label in zip(folders, labels):
-        level, sndr = read_sweep(folder)
-        axes.plot(level, sndr, marker="o", markersize=3, label=label)
+        level, sndr, lowest, highest = read_sweep(folder)
+        line, = axes.plot(level, sndr, marker="o", markersize=3, label=label)
+        axes.fill_between(level, lowest, highest, color=line.get_color(), alpha=0.2, linewidth=0,
+                          label=f"{label}, range of one record")
     axes.axhline(76, color="grey", linestyle="--", linewidth=0.8)
     axes.text(-39, 77, "76 dB", color="grey", fontsize=8)
     axes.set_xlabel("input amplitude (dBFS, full scale +-0.5 pF)")

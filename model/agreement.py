@@ -80,7 +80,9 @@ def main():
         simulate_parameters(work / "header.spice", folder / "cells.spice", work)
 
         # Run the model on the same stimulus and count its ones
-        simulate.build(work / "build")
+        # Icarus runs one short record in a fraction of a second, against
+        # about 12 s of CPU for a Verilator build, and gives the same bits.
+        simulate.build(work / "build", "icarus", ["record"])
         bits = simulate.run_record(work / "build", work / "parameters.txt", amplitude=0.0, frequency=0.0,
                                    offset=dcap, samples=count, settle=settle, seed=SEED, noise=True)
         if len(bits) != count:

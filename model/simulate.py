@@ -49,12 +49,14 @@ def call(command, what):
     return result
 
 
-def build(folder, simulator=DEFAULT_SIMULATOR):
-    """Compile the record harness and the leak run into folder."""
+def build(folder, simulator=DEFAULT_SIMULATOR, tops=tuple(TOPS)):
+    """Compile the record harness and the leak run, or the tops given, into folder."""
     folder = check_folder(folder)
     if simulator not in ("verilator", "icarus"):
         raise ModelError(f"unknown simulator {simulator}")
-    for top in TOPS:
+    for top in tops:
+        if top not in TOPS:
+            raise ModelError(f"unknown top {top}")
         log(f"building {top} with {simulator} in {folder}")
         if simulator == "icarus":
             call(["iverilog", "-g2012", "-o", os.path.join(folder, f"{top}.vvp")] + sources(top),
@@ -64,16 +66,16 @@ def build(folder, simulator=DEFAULT_SIMULATOR):
             shutil.rmtree(work, ignore_errors=True)
             call(["verilator", "--binary", "-j", "2", "--top-module", TOP_MODULES[top],
                   "-Mdir", work, "-o", top] + sources(top), f"verilator of {top}")
-    with open(os.path.join(folder, "simulator"), "w") as handle:
-        handle.write(simulator + "\n")
+        with open(os.path.join(folder, f"{top}.simulator"), "w") as handle:
+            handle.write(simulator + "\n")
     return folder
 
 
 def command(folder, top):
     """The command that runs a built top in folder."""
-    marker = os.path.join(folder, "simulator")
+    marker = os.path.join(folder, f"{top}.simulator")
     if not os.path.exists(marker):
-        raise ModelError(f"no model is built in {folder}")
+        raise ModelError(f"no {top} is built in {folder}")
     with open(marker) as handle:
         simulator = handle.read().strip()
     if simulator == "icarus":
@@ -165,6 +167,7 @@ def main():
     build_command = commands.add_parser("build", help="compile the model into a folder")
     build_command.add_argument("--folder", required=True)
     build_command.add_argument("--simulator", choices=["verilator", "icarus"], default=DEFAULT_SIMULATOR)
+    build_command.add_argument("--tops", nargs="+", choices=list(TOPS), default=list(TOPS))
 
     record_command = commands.add_parser("record", help="run one record and write its bits")
     record_command.add_argument("--folder", required=True)
@@ -191,7 +194,7 @@ def main():
     arguments = parser.parse_args()
     try:
         if arguments.command == "build":
-            build(arguments.folder, arguments.simulator)
+            build(arguments.folder, arguments.simulator, arguments.tops)
         elif arguments.command == "record":
             started = time.process_time()
             before = os.times()

@@ -45,6 +45,18 @@ def around(power, centre):
     return power[max(centre - GUARD, 0):centre + GUARD + 1].sum()
 
 
+def band_bins(count, fs, band_hz):
+    """Return the last bin inside the band."""
+    return int(np.floor(band_hz * count / fs))
+
+
+def noise_bins(count, fs, tone_bin, band_hz=1000.0):
+    """Return the bins counted as noise and distortion, from DC's guard to the band edge less the tone's."""
+    band = band_bins(count, fs, band_hz)
+    bins = np.arange(GUARD + 1, band + 1)
+    return bins[np.abs(bins - tone_bin) > GUARD]
+
+
 def measure(record, fs, tone_bin, band_hz=1000.0, harmonics=range(2, 10), full_scale=1.0):
     """Measure SNDR, THD and the tone level of a record with a coherent tone."""
     record = np.asarray(record, dtype=float)
@@ -53,7 +65,7 @@ def measure(record, fs, tone_bin, band_hz=1000.0, harmonics=range(2, 10), full_s
         raise SpectrumError(f"a record needs a power of two of at least 1024 samples, not {count}")
     if not np.all(np.isfinite(record)):
         raise SpectrumError("the record holds a value that is not a number")
-    band = int(np.floor(band_hz * count / fs))
+    band = band_bins(count, fs, band_hz)
     if not (tone_bin - GUARD > GUARD and tone_bin + GUARD <= band):
         raise SpectrumError(f"tone bin {tone_bin} is not clear of DC inside the band of {band} bins")
     power = power_spectrum(record)
@@ -69,7 +81,7 @@ def measure(record, fs, tone_bin, band_hz=1000.0, harmonics=range(2, 10), full_s
     signal = around(power, tone_bin)
     harmonic_bins = [k * tone_bin for k in harmonics if k * tone_bin + GUARD <= band]
     distortion = sum(around(power, centre) for centre in harmonic_bins)
-    rest = power[GUARD + 1:band + 1].sum() - signal
+    rest = power[noise_bins(count, fs, tone_bin, band_hz)].sum()
     if signal <= 0 or rest <= 0:
         raise SpectrumError("the record has no tone or no noise in band")
 
@@ -81,6 +93,24 @@ def measure(record, fs, tone_bin, band_hz=1000.0, harmonics=range(2, 10), full_s
         "thd_dbc": 10 * np.log10(distortion / signal) if distortion > 0 else -np.inf,
         "signal_dbfs": 20 * np.log10(amplitude / full_scale),
         "harmonic_bins": harmonic_bins,
+        "signal_power": signal,
+        "noise_power": rest,
+    }
+
+
+def average(results):
+    """Combine the records of one level: SNDR from the mean powers, and the spread of one record's SNDR."""
+    if len(results) < 2:
+        raise SpectrumError(f"an average needs at least two records, not {len(results)}")
+    signal = np.mean([result["signal_power"] for result in results])
+    noise = np.mean([result["noise_power"] for result in results])
+    each = [result["sndr_db"] for result in results]
+    return {
+        "sndr_db": 10 * np.log10(signal / noise),
+        "spread_db": float(np.std(each, ddof=1)),
+        "lowest_db": min(each),
+        "highest_db": max(each),
+        "records": len(results),
     }
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Checks of the real-number model on the nominal stimulus set"""
 
+import math
 import os
 import sys
 import tempfile
@@ -8,7 +9,9 @@ import tempfile
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 
+from inband import noise_estimate  # noqa: E402
 import simulate  # noqa: E402
+import spectrum  # noqa: E402
 
 NOMINAL = os.path.join(HERE, "..", "model", "nominal.txt")
 
@@ -16,6 +19,14 @@ NOMINAL = os.path.join(HERE, "..", "model", "nominal.txt")
 # leak and a 256-cycle count leave
 DENSITIES = [(0.25e-12, 0.675), (-0.5e-12, 0.15), (0.5e-12, 0.85)]
 DENSITY_WINDOW = 0.006
+
+# Each noise source injected alone must measure within 0.5 dB of its
+# estimate in the same bins. Flicker noise spreads most from record to
+# record, so it gets twice the seeds.
+NOISE_SEEDS = {"ktc": range(101, 117), "ota_thermal": range(101, 117), "ota_flicker": range(101, 133)}
+NOISE_TOLERANCE_DB = 0.5
+SAMPLES = 65536
+TONE_BIN = 13
 
 failures = []
 
@@ -44,6 +55,46 @@ def write_variant(folder, name, change):
             if line is not None:
                 handle.write(line + "\n")
     return path
+
+
+def noise_alone(key, value, source):
+    """Keep one noise source, raised 20 dB, and silence the others."""
+    sources = {"temp_c": "ktc", "ota1_noise_white": "ota_thermal", "ota1_noise_flicker": "ota_flicker"}
+    gain = 100.0 if sources.get(key) == source else 0.0
+    if key == "temp_c":
+        return f"{key}={(float(value) + 273.15) * gain - 273.15!r}"
+    if key in sources:
+        return f"{key}={float(value) * gain!r}"
+    if key.startswith("ota2_noise_"):
+        return f"{key}=0.0"
+    return f"{key}={value}"
+
+
+def check_noise_sources(folder, verilator):
+    # Raise each source 20 dB, so that the quantization noise (about 2.4 aF
+    # at -6 dBFS) adds less than 0.01 dB to it. The estimate scales alike.
+    for source, seeds in NOISE_SEEDS.items():
+        path = write_variant(folder, f"{source}.txt", lambda key, value: noise_alone(key, value, source))
+        parameters = {key: float(value) for key, value in simulate.read_parameters(path)}
+        fclk = parameters["fclk"]
+        amplitude = 0.5e-12 * 10 ** (-6 / 20)
+        results = []
+        for seed in seeds:
+            bits = simulate.run_record(verilator, path, amplitude, TONE_BIN * fclk / SAMPLES, 0.0, SAMPLES, 512,
+                                       seed=seed, noise=True)
+            record = [1.0 if bit else -1.0 for bit in bits]
+            results.append(spectrum.measure(record, fclk, TONE_BIN, 1000.0))
+        average = spectrum.average(results)
+
+        # Refer the noise to the input through the tone's own amplitude
+        measured = amplitude ** 2 / 2 * 10 ** (-average["sndr_db"] / 10)
+        bins = spectrum.noise_bins(SAMPLES, fclk, TONE_BIN, 1000.0)
+        estimate = noise_estimate(parameters, bins, SAMPLES)[source] ** 2
+        gap = 10 * math.log10(measured / estimate)
+        check(f"noise {source} alone", abs(gap) <= NOISE_TOLERANCE_DB,
+              f"{math.sqrt(measured) * 1e18:.2f} aF over {len(results)} seeds (one record spreads "
+              f"{average['spread_db']:.2f} dB) against {math.sqrt(estimate) * 1e18:.2f} aF estimated, "
+              f"{gap:+.2f} dB")
 
 
 def main():
@@ -94,6 +145,9 @@ def main():
         first = simulate.run_record(verilator, NOMINAL, 0.25e-12, 1000.0, 0.0, 2048, 32, seed=1)
         second = simulate.run_record(verilator, NOMINAL, 0.25e-12, 1000.0, 0.0, 2048, 32, seed=2)
         check("seeds differ", first != second, f"{sum(a != b for a, b in zip(first, second))} bits differ")
+
+        # Each noise source alone against its estimate
+        check_noise_sources(folder, verilator)
 
         # Refuse a missing, a garbled and an absent parameter file
         missing = write_variant(folder, "missing.txt", lambda key, value: None if key == "cg1" else f"{key}={value}")

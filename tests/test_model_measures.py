@@ -14,6 +14,7 @@ ROOT = HERE.parent
 CASES = HERE / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
+from inband import noise_estimate  # noqa: E402
 import spectrum  # noqa: E402
 from measures import density_error, leak_per_cycle  # noqa: E402
 
@@ -76,6 +77,48 @@ def check_records():
         report(f"spectrum {name} against known", gap > 3.0, f"{figure} differs by {gap:.2f} dB (must exceed 3)")
 
 
+def check_average():
+    # Check two records whose noise differs threefold, and a lone record
+    cases = tomllib.loads((CASES / "spectrum_records.toml").read_text())
+    quiet = dict(cases["known"])
+    loud = dict(quiet, noise_power=3 * quiet["noise_power"])
+    results = [spectrum.measure(synthetic(case), FS, case["tone_bin"], full_scale=0.7) for case in (quiet, loud)]
+    got = spectrum.average(results)
+
+    # The noise and harmonic powers are 1.225e-9 and 2.45e-9 against a sine of 0.06125
+    for figure, expected in (("sndr_db", 75.23), ("spread_db", 2.13)):
+        ok = abs(got[figure] - expected) <= 0.05
+        report("spectrum average", ok, f"{figure} = {got[figure]:.2f} (expected {expected} +- 0.05)")
+    try:
+        spectrum.average(results[:1])
+        report("spectrum average of one record", False, "averaged a lone record")
+    except spectrum.SpectrumError as error:
+        report("spectrum average of one record", True, f"refused ({error})")
+
+
+def check_noise_estimate():
+    # Check the counted bins and each source's estimate against hand sums
+    case = tomllib.loads((CASES / "noise_estimate.toml").read_text())
+    record = case["record"]
+    bins = spectrum.noise_bins(record["samples"], record["fs"], record["tone_bin"], record["band_hz"])
+    counted = (len(bins), int(bins[0]), int(bins[-1]))
+    expected = (record["bins"], record["first_bin"], record["last_bin"])
+    tone_clear = all(abs(int(k) - record["tone_bin"]) > spectrum.GUARD for k in bins)
+    report("noise bins", counted == expected and tone_clear,
+           f"{counted[0]} bins from {counted[1]} to {counted[2]} (expected {expected[0]} from {expected[1]} "
+           f"to {expected[2]}, clear of the tone)")
+    got = noise_estimate(case["parameters"], bins, record["samples"])
+    for name, value in case["expected_af"].items():
+        ok = abs(got[name] * 1e18 - value) <= 0.01
+        report(f"noise estimate {name}", ok, f"{got[name] * 1e18:.3f} aF (expected {value} +- 0.01)")
+
+    # Check that counting from bin 1 reads more flicker
+    wider = np.arange(1, bins[-1] + 1)
+    more = noise_estimate(case["parameters"], wider, record["samples"])["ota_flicker"]
+    report("noise estimate from bin 1", more > 1.1 * got["ota_flicker"],
+           f"{more * 1e18:.2f} aF against {got['ota_flicker'] * 1e18:.2f} aF")
+
+
 def check_bad_records():
     command = [sys.executable, str(ROOT / "model" / "spectrum.py"), "--samples", str(SAMPLES), "--fs", str(FS),
                "--tone-bin", "13"]
@@ -126,6 +169,8 @@ def check_leak():
 
 def main():
     check_records()
+    check_average()
+    check_noise_estimate()
     check_bad_records()
     check_density_error()
     check_leak()

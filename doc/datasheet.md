@@ -105,36 +105,56 @@ The in-band figures come from the real-number model (doc/model.md) over
 same corner (extracted first integrator): the gain staircase of both OTAs,
 each loop's time constant and feedback factor, the slew rate with the
 largest real charge step, the OTA noise densities from .noise, and every
-capacitance of the charge balance, from `signoff run
-signoff/kaycapsigma.toml` (bench model) in the CI run of commit f1d5e42. The tone is at
-101.6 Hz, and the band is 1 kHz.
+capacitance of the charge balance. They come from `signoff sim
+signoff/kaycapsigma.toml model --corner ss_cold,ff_hot`, the run that `make
+plots` makes. The tone is at 101.6 Hz, and the band is 1 kHz.
+
+Each level of the sweep runs 16 records with the noise generators on, each
+from its own seed, and the SNDR is taken from the mean signal and noise power
+of the 16. Every corner draws its own fixed set of seeds. Noise and
+distortion are counted in bins 3 to 128 of the record (23.4 Hz to 1 kHz),
+less the tone's five bins (11 to 15), and the noise estimate counts the same
+121 bins.
 
 | parameter | condition | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
-| peak SNDR | largest over -40 to -0.5 dBFS, noise on | 88.3 | 87.0 | dB |
+| peak SNDR | largest over -40 to -0.5 dBFS, mean noise power of 16 seeds | 86.5 | 85.5 | dB |
 | input level at the peak | | -0.5 | -0.5 | dBFS |
+| spread of one record's SNDR at the peak | standard deviation over the 16 seeds | 0.49 | 0.60 | dB |
+| lowest record at the peak | | 85.5 | 84.5 | dB |
+| SNDR at -3 dBFS | mean noise power of 16 seeds | 84.0 | 83.2 | dB |
 | THD | -6 dBFS, harmonics 2 to 9, noise off | -100.7 | -101.4 | dBc |
-| in-band input noise (estimate) | kT/C and OTA noise, fclk/65,536 to 1 kHz | 16.8 | 18.5 | aF rms |
-| SNR at -3 dBFS from that estimate | | 83.5 | 82.6 | dB |
+| SNDR at -6 dBFS, noise off | quantization noise and distortion alone | 95.0 | 96.9 | dB |
+| in-band input noise (estimate) | kT/C and OTA noise, the 121 counted bins | 15.6 | 17.3 | aF rms |
+| SNR at -3 dBFS from that estimate | | 84.1 | 83.2 | dB |
 
 The noise figure is an estimate from .noise and kT/C, because ngspice has no
 periodic noise analysis and its devices are silent in transient. It takes
 kT/C as 4 kT CX of differential charge a cycle, the first OTA's thermal noise
-over the loop's noise bandwidth, and its flicker noise from the first bin of
-the record to 1 kHz. The model injects the same sources from seeded
-generators, so its SNDR includes them. Its SNDR at -3 dBFS (about 86 dB at
-ss_cold and 85 dB at ff_hot in the sweep) lies about 2 dB above the SNR that
-the estimate gives there. Leaving out the lowest bins of the record explains
-less than 0.5 dB of that, and the rest was not analysed.
+over the loop's noise bandwidth, and its flicker noise integrated across the
+counted bins. The model injects the same sources from seeded generators, so
+its SNDR includes them. At -3 dBFS the model's SNDR lies within 0.1 dB of the
+SNR that the estimate gives, so the noise sources and their estimate account
+for the in-band noise. The quantization noise alone lies about 12 dB lower.
+Each source injected alone in the model measures within 0.2 dB of its
+estimate (tests/test_model.py, 16 to 32 seeds).
+
+Earlier figures of 88.3 and 87.0 dB stood about 2 dB above the estimate for
+two reasons. Every level was drawn from one seed, which was the quietest of
+32 (the mean over 32 seeds lies 1.3 to 1.6 dB lower), and the measure counted
+noise from bin 3 while the estimate counted flicker noise from bin 1, which
+put another 0.6 dB between them (failure note "Model SNDR from one seed").
 
 ![SNDR against input level](model_sndr.png)
 
 ![Spectrum at -6 dBFS](model_spectrum.png)
 
-Both plots come from the model bench at ss_cold and ff_hot, made by
-`make plots`, whose runs gave the same figures as the CI run. The peak lies
-at the top of the sweep, so the model shows no overload up to -0.5 dBFS. In
-the spectrum a full-scale sine reads 0 dBFS in its own bin.
+Both plots come from the same run of the model bench at ss_cold and ff_hot.
+The sweep draws the SNDR of the mean noise power as a line and the range of
+single records as a band. The spectrum is the first seed's record at
+-6 dBFS, noise on. The peak lies at the top of the sweep, so the model shows
+no overload up to -0.5 dBFS. In the spectrum a full-scale sine reads 0 dBFS
+in its own bin.
 
 The model agrees with the transistors on the +0.25 pF run at every corner:
 the same 288 cycles give densities within 0.0041 of each other (row

@@ -295,10 +295,10 @@ its log, one thread a run, and parameters.py runs two decks at a time.
 | configuration | bench or fault | runs | corners and settings | seconds a run | seconds in all |
 |---|---|---|---|---|---|
 | kaycapsigma | modulator | 3 | tt, ss_cold, ff_hot, reltol=1e-4 | 594 | 1,781 |
-| kaycapsigma | modulator's agreement step (parameters and model) | 3 | after each modulator run | 74 | 221 |
+| kaycapsigma | modulator's agreement step (parameters and model) | 3 | after each modulator run | about 48 | about 143 |
 | kaycapsigma | fullscale | 2 | tt at -0.5 and +0.5 pF, reltol=1e-4 | 589 | 1,178 |
 | kaycapsigma | testmode | 15 | 5 mismatch samples at each corner, 576 cycles a run, reltol=1e-3 | 449 | 6,734 |
-| kaycapsigma | model | 3 | tt, ss_cold, ff_hot: parameters, leak run, 10 records | 58 | 175 |
+| kaycapsigma | model | 3 | tt, ss_cold, ff_hot: parameters, leak run, 129 records | about 76 | about 228 |
 | kaycapsigma | ota1_loop | 3 | tt, ss_cold, ff_hot | 3 | 8 |
 | kaycapsigma | ota2_loop | 3 | tt, ss_cold, ff_hot | 3 | 8 |
 | kaycapsigma | ota1_dc | 8 | each corner over 0.3 and 0.38 V, ff_hot at 1.62 V, ss_cold at 85 C | 28 | 227 |
@@ -309,7 +309,8 @@ its log, one thread a run, and parameters.py runs two decks at a time.
 | kaycapsigma | flow | 1 | no corner, OpenROAD on 2 cores (wall time) | 277 | 277 |
 | kaycapsigma | fault bias_startup_open | 6 | reruns bias_settle at each corner and ramp | 1 | 6 |
 | kaycapsigma | fault ota1_short_load_gain | 3 | reruns ota1_dc_gain at each corner | 37 | 111 |
-| kaycapsigma | fault ota1_short_load_sndr | 2 | reruns the model bench at ss_cold and ff_hot | about 60 | about 120 |
+| kaycapsigma | fault ota1_short_load_sndr | 2 | reruns the model bench at ss_cold and ff_hot | about 78 | about 156 |
+| kaycapsigma | fault ota1_small_tail_thd | 2 | reruns the model bench at ss_cold and ff_hot | about 78 | about 156 |
 | kaycapsigma | fault comb_sign | 1 | reruns the logic bench | 4 | 4 |
 | integrator1 | integrator1_loop | 3 | tt, ss_cold, ff_hot | 15 | 45 |
 | integrator1 | fault swapped_unit | | rebuilds the layout and reruns LVS, no simulation | | |
@@ -323,3 +324,17 @@ order of the rows, the locked rows first, so the full-scale run at +0.5 pF,
 which only a row of the project's own configuration asks for, starts after
 about 1,100 s and ends the spec check. That puts the wall time within a
 minute of the 30-minute budget, with no room for another long run.
+
+The rows of the model, the agreement step and the two model faults marked
+"about" are that CI run's figures with a change measured since then, not a
+CI run. The model bench now averages 16 seeds a level and runs 129 records
+a corner (8 levels of 16, and the noise-off THD record), and it builds only
+the record harness with Verilator and the leak run with Icarus.
+`/usr/bin/time -v signoff sim signoff/kaycapsigma.toml model --corner
+ss_cold` took 86.6 s of user CPU against 68.9 s before the change on the same
+machine, so the bench costs about 18 s more a corner. The agreement step
+builds its one 288-cycle record with Icarus (0.2 s) in place of two
+Verilator builds (26 s of user CPU, 14.8 s for the record harness and 11.2 s
+for the leak run). The planted tail fault took 83 s at ss_cold and 102 s at
+ff_hot of user CPU in the same way, and the short-load fault 183 s for both
+corners.

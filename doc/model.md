@@ -108,7 +108,10 @@ leak run:
     python3 model/simulate.py leak --folder build/model --parameters model/nominal.txt \
         --leak build/parameters/leak.txt
 
-From Python, `build(folder)`, `run_record(folder, parameters_file, amplitude,
+`--tops record` or `--tops leak` builds one of the two, and each top may be
+built with its own simulator in the same folder.
+
+From Python, `build(folder, simulator, tops)`, `run_record(folder, parameters_file, amplitude,
 frequency, offset, samples, settle, seed, noise)` (a list of bits) and
 `run_leak(folder, parameters_file, start, cycles)` (v1 after each held cycle)
 do the same. Every call raises ModelError on a compile error, a missing or
@@ -121,7 +124,7 @@ simulate command passes every line of the parameter file as a plusarg.
 
 Verilator (`--binary`) is the default, because a 65,536-sample record takes
 about 0.1 s of CPU against about 4 s in Icarus, and its build takes about
-20 s of CPU once. The model also compiles in Icarus 13 with -g2012
+12 s of CPU a top once. The model also compiles in Icarus 13 with -g2012
 (`--simulator icarus`).
 
 ## Parameters from the transistors
@@ -182,32 +185,52 @@ and ff_hot. parameters.py took 64 to 73 CPU seconds a corner.
 ## The model bench
 
 The command bench model (`python3 model/bench.py`) runs parameters.py at its
-corner, builds the model, and then:
+corner, builds the record harness with Verilator and the leak run with Icarus,
+and then:
 
 1. runs the model's leak run from the transistors' leak_v0 and prints
    leak_measured, leak_model and their ratio leak_ratio (row model_leak);
 2. sweeps a tone at 101.5625 Hz (bin 13 of 65,536) at -40, -20, -10, -6, -3,
-   -2, -1 and -0.5 dBFS with the noise generators on, refines near the peak
-   and prints sndr_peak_db and its level sndr_peak_dbfs (row sndr);
+   -2, -1 and -0.5 dBFS with the noise generators on, runs every level with
+   16 seeds, refines near the peak, and prints sndr_peak_db from the mean
+   signal and noise power of the 16 records (row sndr), its level
+   sndr_peak_dbfs, the standard deviation of one record's SNDR at the peak
+   (sndr_record_spread_db), the lowest record there (sndr_record_lowest_db),
+   and the mean SNDR at -3 dBFS (sndr_m3dbfs_db);
 3. runs -6 dBFS with the noise generators off and prints thd_dbc from
-   harmonics 2 to 9 (row thd);
-4. prints the in-band noise estimate from kT/C and .noise (ktc_af,
-   ota_thermal_af, ota_flicker_af, inband_noise_af and the SNR at -3 dBFS
-   that it gives).
+   harmonics 2 to 9 (row thd), and the SNDR of that record
+   (sndr_noise_off_m6dbfs_db), which is the quantization noise and distortion
+   alone;
+4. prints the in-band noise estimate from kT/C and .noise in the bins that
+   the measure counts (ktc_af, ota_thermal_af, ota_flicker_af,
+   inband_noise_af) and the SNR at -3 dBFS that it gives
+   (noise_snr_m3dbfs_db).
+
+The seeds come from a CRC-32 of the corner's name and the record's index, so
+they are fixed, and every corner draws its own set. The same 16 seeds serve
+every level of one corner, so the sweep compares levels on the same noise.
+The bench lists them in its log.
 
 model/spectrum.py reads each record under a periodic Hann window. It sums the
-tone's bin and two on each side as signal, leaves out DC and two bins above
-it, and counts every other bin up to 1 kHz as noise and distortion. THD sums
-the same five bins around each harmonic. tests/test_model_measures.py checks
-it on synthetic records with a known SNR and third harmonic, at twice the
-amplitude and with the harmonic on the wrong bin, and on missing, garbled and
-short records.
+tone's bin and two on each side as signal. Noise and distortion are counted
+in bins 3 to 128 (23.4 Hz to 1 kHz), less the tone's bins 11 to 15, which
+leaves 121 bins. Bins 0 to 2 are left out because the window spreads DC into
+them. THD sums the same five bins around each harmonic. The noise estimate
+(model/inband.py) counts exactly these bins. It spreads white noise evenly
+over all 32,768 bins and integrates the flicker noise K/f across the width
+of each counted bin. tests/test_model_measures.py checks the measure on
+synthetic records with a known SNR and third harmonic, at twice the amplitude
+and with the harmonic on the wrong bin, and on missing, garbled and short
+records. It checks the average of two records whose noise differs threefold,
+the counted bins, and each source's estimate against a hand sum.
 
 The modulator bench runs model/agreement.py after each transistor run. It
 simulates the parameters at the same corner from the deck that signoff ran,
 runs the model on the same stimulus (+0.25 pF, 32 settling and 256 counted
 cycles, noise on, seed 1) and prints density_model and density_error, the
-absolute difference from the transistors' density (row model_agreement).
+absolute difference from the transistors' density (row model_agreement). It
+builds its one short record with Icarus, which gives the same bits as
+Verilator, because a Verilator build costs about 12 s of CPU.
 
 ## Nominal stimulus set
 
@@ -227,9 +250,19 @@ use its parameters.txt instead.
 tests/test_model.py builds the model with both simulators into a temporary
 folder and checks the DC densities, stability at 0.95 of the loop's full
 scale (+-0.678 pF), both TEST polarities, the leak, the agreement of Icarus
-and Verilator, and the refusal of a missing or garbled parameter:
+and Verilator, each noise source alone against its estimate, and the refusal
+of a missing or garbled parameter:
 
     python3 tests/test_model.py
+
+For the noise checks, every source but one is set to zero (the OTA noise
+densities, and the temperature to 0 K for kT/C), and the one kept is raised
+20 dB, so that the quantization noise (about 2.4 aF at -6 dBFS) adds less
+than 0.01 dB. The test runs a -6 dBFS tone with 16 seeds for kT/C and the
+OTA's thermal noise and 32 for its flicker noise, which spreads most, refers
+the mean noise power to the input through the tone, and holds it within
+0.5 dB of the estimate in the same 121 bins. The noise checks take about
+8 s of CPU.
 
 The figures below come from the model with model/nominal.txt, built with
 Verilator, noise off unless the row says otherwise.
@@ -245,6 +278,9 @@ Verilator, noise off unless the row says otherwise.
 | flat staircase, slew 1e12 V/s, -6 dBFS at 101.56 Hz (bin 13 of 65,536) | no harmonic above the quantization noise, SQNR about 97 dB in 1 kHz |
 | the same with the nominal staircase, noise on | no harmonic above the noise, SNR about 83 dB in 1 kHz |
 | Icarus against Verilator, noise on and off | the same bits |
+| kT/C alone, raised 20 dB, 16 seeds | 110.9 aF against 110.6 aF estimated (+0.02 dB), one record spreads 0.46 dB |
+| OTA thermal noise alone, raised 20 dB, 16 seeds | 50.3 aF against 49.4 aF (+0.16 dB), spread 0.63 dB |
+| OTA flicker noise alone, raised 20 dB, 32 seeds | 75.5 aF against 75.4 aF (+0.02 dB), spread 0.85 dB |
 | CPU time of one 65,536-sample record, noise on | 0.12 s with Verilator, 12.9 s with Icarus |
 
 The spectra were read with a Blackman window over the whole record. The CPU
