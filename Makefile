@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist layout picture plots run test check signoff switch-sweep crossings clean
+.PHONY: all setup netlist layout merged merge-check picture plots run test check signoff switch-sweep crossings clean
 
-all: netlist layout
+all: netlist layout merged
 
 # Install the tools that are missing, on a fresh machine too
 setup:
@@ -39,6 +39,26 @@ build/layout/integrator1.gds: layout/integrator1.tcl | setup
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# Merge the extracted first integrator's parallel fingers into one instance
+# each (one finger's size repeated by m) for the modulator's runs, which then
+# take about three quarters of the time. The schematic's nf form was not used,
+# because the kit scales each device's corner threshold shift by its w, which
+# nf makes the total width. Magic's own extraction stays in the first
+# integrator's configuration.
+MERGED := build/merged/integrator1.spice
+
+merged: $(MERGED)
+
+$(MERGED): $(LAYOUT) build/xschem/integrator1.spice scripts/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/integrator1.toml integrator1
+	python3 scripts/merge_fingers.py build/extracted/integrator1.spice $@
+
+# Run the modulator for 40 cycles on Magic's extraction and on the merged
+# netlist at each corner, and compare their bits and integrator outputs
+merge-check: netlist layout
+	signoff sim merge/check.toml merge_check --corner tt,ss_cold,ff_hot -j 3
+
 # Render the layout picture of the datasheet
 picture: doc/integrator1_layout.png
 
@@ -50,7 +70,7 @@ doc/integrator1_layout.png: $(LAYOUT) doc/render_layout.py
 # system Python.
 PLOT_PYTHON ?= /usr/bin/python3
 MODEL_RUNS := build/signoff/kaycapsigma.sim.model/spec/model
-plots: netlist layout
+plots: netlist layout merged
 	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || { echo "plots: installing python3-matplotlib"; \
 	  $$([ "$$(id -u)" -eq 0 ] || echo sudo) apt-get install -y -qq python3-matplotlib; }
 	signoff sim $(CONFIG) model --corner ss_cold,ff_hot -j 2
@@ -58,7 +78,7 @@ plots: netlist layout
 	  --sweep doc/model_sndr.png --spectrum doc/model_spectrum.png
 
 # Run the whole modulator at the typical corner
-run: netlist layout
+run: netlist layout merged
 	signoff sim $(CONFIG) modulator --corner tt
 
 # Run the measurement tests
@@ -68,12 +88,12 @@ test: setup
 	python3 tests/test_model.py
 
 # Build, test, and sign off every configuration
-check: netlist layout test signoff
+check: netlist layout merged test signoff
 
 # Run the configurations side by side, the drawn block on one core and the
 # whole modulator on every core, because the drawn block ends within minutes,
 # and print each log whole once all have ended
-signoff: netlist layout
+signoff: netlist layout merged
 	@mkdir -p build/logs
 	@pids=""; \
 	for config in $(CONFIGS); do \
@@ -98,7 +118,7 @@ switch-sweep: netlist
 CROSSING_CORNERS := ss_hot_low_vdd,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high
 CROSSING_BENCHES := modulator bias_startup clockgen comparator switch_ron ota1_dc ota1_loop ota2_loop
 CROSSING_RUN := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS)
-crossings: netlist layout
+crossings: netlist layout merged
 	$(CROSSING_RUN) --out build/signoff/crossings > build/crossings.log 2>&1; echo $$? > build/crossings.status
 	cat build/crossings.log
 	python3 crossings/report.py --command "$(CROSSING_RUN)" --status $$(cat build/crossings.status) \

@@ -140,6 +140,36 @@ The 1e-3 rows come from the CI run of commit ab80f77 and the 1e-4 rows from
 with the configuration's reltol set to 1e-4 in a copy, stopped after the
 samples shown. Those copies were made before the decision count was added.
 
+## Merged fingers of the extracted first integrator
+
+Magic lists every finger of the drawn first integrator as a device of its
+own, and its dummies too (94 MOSFETs against the schematic's 25, and 40 MIM
+units with both plates on VSS). `make merged` writes
+build/merged/integrator1.spice from Magic's netlist with
+scripts/merge_fingers.py: each group of parallel fingers becomes one
+instance of one finger's size repeated by m (mult set alike, so that the kit
+scales its mismatch to the whole device), and the shorted dummies are
+dropped. Every other capacitor of the extraction is kept. The kaycapsigma
+configuration names that file as integrator1's extracted netlist, and
+signoff's pex and LVS checks accepted it (2,469 fF of wiring, 109 devices
+and 19 ports, `signoff run --only lvs,pex` on a copy of
+signoff/integrator1.toml that names it). The first integrator's own
+configuration keeps Magic's netlist.
+
+`make merge-check` runs the modulator at +0.25 pF for 40 cycles from a
+determinate start on both netlists at each corner, with reltol=1e-4, and
+compares the bit and v1 and v2 3 ns before every clock edge (bench
+merge_check of merge/check.toml, run by scripts/merge_check.py):
+
+| corner | bits differing of 41 | largest v1 difference | largest v2 difference | CPU, merged over Magic's |
+|---|---|---|---|---|
+| tt | 0 | 0.012 mV | 0.060 mV | 0.740 |
+| ss_cold | 0 | 0.003 mV | 0.023 mV | 0.739 |
+| ff_hot | 0 | 0.036 mV | 0.313 mV | 0.738 |
+
+The schematic's nf form was tried first and drifted at ss_cold
+(doc/failures/merged-nf-threshold.md).
+
 ## Switch on-resistance
 
 `make switch-sweep` sweeps the level that each transmission-gate size passes
