@@ -4,9 +4,6 @@ kaycapsigma first integrator loop gain in its own fixture
 * No bit-stream driver in this fixture, so give the tester input a DC path
 rbs_hold bs 0 1meg
 
-* The bias schematic, which this configuration cannot list as a cell
-.include ../build/xschem/bias.spice
-
 * Bias and the first integrator in the integrating phase, with its drains and
 * plates and its sense node and load gates brought out to the breaks
 xbias vdd 0 vbn vbp bias

@@ -143,9 +143,9 @@ concern the drawn first integrator, the crossings and the CI time.
      - The loop fixture runs on the real bias schematic, and loads the first
        integrator as the modulator does in phase 2: kit MIM plates for CCM
        and the test pair with their drives, the sensor pins, the DAC stacks
-       and the second integrator's open sampling gates. Listed as a cell
-       with no layout, the bias leaves the row unmet in signoff, so the
-       bench includes its netlist (a 'tool:' row in signoff/pending).
+       and the second integrator's open sampling gates. The bias is listed
+       as a cell with no layout, so the row holds on the bias schematic
+       (integrator1_pm/schematic) and stays pending until the bias is drawn.
      - row integrator1_pm at every corner in signoff/integrator1.toml,
        beside ota1_pm on the same extracted layout.
    * - L3
