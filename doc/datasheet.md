@@ -154,8 +154,9 @@ A tester can read two known densities with no sensor attached.
 
 1. Hold TEST high. EXC, SNP and SNN are isolated from the modulator, and the
    on-chip pair (CTA = B + 2U and CTB = B) takes the place of the sensor.
-2. Hold TPOL low and let 32 clock cycles pass. Then count the ones in the next
-   256 bits, or read the decimator's fourth word after the 32 cycles.
+2. Hold TPOL low and let 32 clock cycles pass, or 64 after power-up. Then
+   count the ones in the next 256 bits, or read the decimator's fourth word
+   after the settling cycles.
 3. Take TPOL high and repeat.
 
 | TPOL | design density | window in density | window in ones of 256 | window in words |
@@ -171,6 +172,22 @@ between 0.2461 and 0.2655 for TPOL high. These CI runs keep the loose
 tolerance of doc/measurements.md, under which some comparator decisions go
 the wrong way and a count can move by up to three. The same 15 samples at
 the tighter tolerance read 0.7345 to 0.7501 and 0.2538 to 0.2579.
+
+The longer wait after power-up lets the common modes settle. The summing
+nodes of the second integrator start far from VCM, and their common mode is
+set by charge alone, so it closes only about 30 % of its distance to rest
+each cycle. From the end of a 1 us supply ramp, with TEST high, the second
+integrator's summing-node common mode and both integrators' output common
+modes stay within 5 mV of their resting values after the cycles below.
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cycles to settled common modes (at most 48) | 22 | 36 | 20 |
+
+These come from `signoff sim signoff/kaycapsigma.toml powerup --corner
+tt,ss_cold,ff_hot` with the first integrator extracted and every other cell
+from its schematic. At ss_cold the common mode swings by up to 30 mV between
+cycles 20 and 35 before it rests, which sets the worst figure.
 
 ## Layout
 
