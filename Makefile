@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist layout picture plots run test check signoff switch-sweep crossings clean
+.PHONY: all setup netlist layout picture plots run test check signoff switch-sweep bs-driver coupling crossings clean
 
 all: netlist layout
 
@@ -92,6 +92,14 @@ signoff: netlist layout
 switch-sweep: netlist
 	signoff sim $(CONFIG) switch_ron --corner ss_cold
 	signoff sim $(CONFIG) switch_ron --corner ff_hot --at vdd=1.62
+
+# Compare the bit-stream driver with and without junction areas
+bs-driver:
+	signoff sim crossings/crossings.toml bs_driver --corner tt,ss_cold,ff_hot -j 2
+
+# Measure the first integrator's extracted DP to XP coupling and its parts
+coupling: layout
+	$(PYTHON_EXE) scripts/dp_xp_coupling.py --gds $(LAYOUT) --out build/coupling
 
 # Run each block's shortest bench and the modulator at the crossings of the
 # specification's ranges, outside CI, and write doc/crossings.md from the run

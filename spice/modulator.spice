@@ -21,7 +21,18 @@ xcomp VDD VSS V2P V2N P1 BIT BITB P1DB comparator
 cwire_xp XP VSS 60f
 cwire_xn XN VSS 60f
 
+* Estimated coupling of DP to XP and DN to XN along that route
+* The route places the DAC switches at the first integrator's end, so DP and DN
+* run beside XP and XN for about 50 um, 2 um apart on metal3 (0.031 fF/um by
+* Magic's rules). Each fF moves the TEST densities about 0.0004 toward 0.5 at
+* ff_hot, so DP and DN must never run the 600 um beside XP and XN unshielded.
+cwire_dp_xp DP XP 1.5f
+cwire_dn_xn DN XN 1.5f
+
 * Bit-stream pin driver
+* The kit's buf_2 netlist has no junction areas. With them the driver draws at
+* most 0.04 % more charge into the tester's 5 pF and switches at most 0.02 ns
+* later (benches/bs_driver.spice at tt, ss_cold and ff_hot), so it is kept.
 xbs BIT VSS VSS VDD VDD BS sky130_fd_sc_hd__buf_2
 .ends
 

@@ -60,7 +60,7 @@ C {lab_pin.sym} 270 70 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 230 100 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 270 130 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 270 100 0 1 {name=l20 lab=VSS}
-T {tail: twelve 2/4 units of VBN in 2 um fingers like the reference, 18 uA for 2.6 V/us} 310 60 0 0 0.2 0.2 {}
+T {tail: twelve 2/4 units of VBN in 2 um fingers like the reference, 18 uA, 1.5 to 2.6 V/us over the corners} 310 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=M6 W=10 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 1 {name=l21 lab=XP}
 C {lab_pin.sym} 980 -400 0 0 {name=l22 lab=P1}

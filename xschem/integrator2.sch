@@ -332,7 +332,7 @@ C {lab_pin.sym} 1770 1270 0 1 {name=l213 lab=DND}
 C {lab_pin.sym} 1730 1300 0 0 {name=l214 lab=BITB}
 C {lab_pin.sym} 1770 1330 0 1 {name=l215 lab=VREFN}
 C {lab_pin.sym} 1770 1300 0 1 {name=l216 lab=VSS}
-T {M34 to M49: standard devices at the references, a few kOhm into 88 fF} 1000 1400 0 0 0.2 0.2 {}
+T {M34 to M49: standard devices at the references, a few kOhm into 60 fF} 1000 1400 0 0 0.2 0.2 {}
 C {capa.sym} 3000 500 0 0 {name=CWSP value=10f}
 C {lab_pin.sym} 3000 470 0 0 {name=l217 lab=SP}
 C {lab_pin.sym} 3000 530 0 0 {name=l218 lab=VSS}

@@ -260,6 +260,69 @@ ss_cold and 1 of 5 at ff_hot, seen in
 The row decision_left is judged without mismatch, as the decision time of the
 latch itself.
 
+## Coupling of DP to XP in the first integrator
+
+The extraction of the first integrator puts 11.50 fF from DP to XP and the
+same from DN to XN, across CFB1. About 9.1 to 9.6 fF of it is the count of
+metal4 over metal3 through the MIM top plate that the failure note "Plates
+extracted 4.7 % large" describes, and about 2 fF is real wiring. Every
+figure in this section comes from `make coupling`, which reads the drawn
+layout (build/layout/integrator1.gds) and runs Magic on copies of it.
+
+XP reaches each of its two CFB1 plates through the kit's via3 strip, so a
+metal4 strip about 2.6 um wide lies over DP's metal3 bottom plate down the
+13.2 um plate, inside the top plate: 66.3 um2 with 63.1 um of edge for the
+two plates. No other metal of XP lies over DP, and no metal of DP lies over
+XP. The two nets run side by side within 2 um only where XP's metal3 leaves
+the foot of one plate and where DP's metal4 climbs 15 um beside the other.
+
+Magic's sky130A rules give metal4 over metal3 84.03 aF/um2 and 70.52 aF/um
+of edge, and they order the MIM plane after metal5, so the top plate shields
+nothing. That gives 10.0 fF for the two strips. In the real structure the top
+plate lies between the strip and the bottom plate at the strip's own
+potential, so the strip adds nothing to the MIM model's own capacitance.
+Magic's own figures on changed copies agree.
+
+| copy extracted | DP to XP |
+|---|---|
+| as drawn | 11.50 fF |
+| the MIM plane placed between metal3 and metal4 in a copy of the rules | 2.40 fF |
+| the metal4 and via3 of the strips over CFB1 erased | 1.90 fF |
+
+No drawing of the first integrator alone makes the extraction right. A top
+plate can be reached only through via3 inside it, and the bottom plate lies
+under all of it, so every unit carries the count, and a narrower strip only
+trades area for edge. The test pair is still a schematic and carries none,
+so the count moves the TEST densities about 0.0035 towards 0.5 at ff_hot, of
+the 0.0042 that the design review measured for the whole coupling. The next
+issue draws the sampler with the test pair's two difference units exactly
+like CFB1's units (the strip, the stubs and the neighbours), so that the
+count acts on both alike, as the silicon has it on neither.
+
+The route between the sampler and the first integrator is not drawn, and
+spice/modulator.spice carries 1.5 fF a side from DP to XP and from DN to XN
+for it. Magic gives two 600 um metal3 wires 0.5 um wide 18.5 fF of coupling
+at 2 um apart (0.031 fF/um), 8.2 fF at 5 um, and none at 8 um (its side
+halo) or across a grounded wire between them. The estimate takes DP and DN
+beside XP and XN for 50 um at 2 um, with the DAC switches at the first
+integrator's end. A lone wire of the route has 52.9 fF to the substrate,
+within the route's 60 fF to ground.
+
+## Bit-stream driver
+
+The kit's buf_2 netlist, which drives BS, has no junction areas. A copy with
+areas for 0.29 um of diffusion beside each gate was run beside it into the
+tester's 5 pF, by `make bs-driver`, from the schematic.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| more supply charge with junction areas | 0.036 % | 0.032 % | 0.021 % |
+| later rising edge | 0.016 ns | 0.020 ns | 0.008 ns |
+| later falling edge | 0.012 ns | 0.019 ns | 0.008 ns |
+
+The bit is set just after CLK rises and read while CLK is low, so the kit's
+netlist is kept.
+
 ## Model speed
 
 One 65,536-sample record of the model (with 512 settling cycles, noise on)
@@ -303,6 +366,7 @@ its log, one thread a run, and parameters.py runs two decks at a time.
 | kaycapsigma | ota2_loop | 3 | tt, ss_cold, ff_hot | 3 | 8 |
 | kaycapsigma | ota1_dc | 8 | each corner over 0.3 and 0.38 V, ff_hot at 1.62 V, ss_cold at 85 C | 28 | 227 |
 | kaycapsigma | bias_startup | 6 | each corner at ramps of 1 and 100 us | 1 | 3 |
+| kaycapsigma | powerup | 3 | tt, ss_cold, ff_hot, 64 cycles after a 1 us ramp, reltol=1e-3 | 38 | 115 |
 | kaycapsigma | clockgen | 3 | tt, ss_cold, ff_hot | 11 | 34 |
 | kaycapsigma | comparator | 3 | tt, ss_cold, ff_hot | 32 | 95 |
 | kaycapsigma | logic | 1 | no corner, Icarus | 4 | 4 |
