@@ -32,9 +32,12 @@ vsel_ab tab 0 {vdd*(1-test_level)}
 vsel_b tb 0 0
 vsel_bb tbb 0 {vdd}
 
-* Route from the sampler to the top plates, about 600 um
+* Route from the sampler to the top plates, about 600 um, with the top level's
+* estimate of its DP to XP coupling
 cwire_xp xp 0 60f
 cwire_xn xn 0 60f
+cwire_dp_xp dp xp 1.5f
+cwire_dn_xn dn xn 1.5f
 
 * Common-mode plates, 2 pF a side, their bottom plate to VREFN for the transfer
 xccm_p xp ccmb sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1

@@ -71,7 +71,7 @@ C {lab_pin.sym} 1270 -430 0 1 {name=l25 lab=XP}
 C {lab_pin.sym} 1230 -400 0 0 {name=l26 lab=P1B}
 C {lab_pin.sym} 1270 -370 0 1 {name=l27 lab=VCM}
 C {lab_pin.sym} 1270 -400 0 1 {name=l28 lab=VDD}
-T {XP reset to VCM: 1.5 kOhm at slow-cold 1.62 V, 8 pF settles in 12 ns} 1320 -440 0 0 0.2 0.2 {}
+T {XP reset to VCM: 1.6 kOhm at slow-cold 1.62 V, 13 ns into 8 pF} 1320 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -250 0 0 {name=M8 W=10 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 1 {name=l29 lab=XN}
 C {lab_pin.sym} 980 -250 0 0 {name=l30 lab=P1}

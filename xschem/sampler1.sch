@@ -256,7 +256,7 @@ C {lab_pin.sym} 2220 670 0 1 {name=l173 lab=VCM}
 C {lab_pin.sym} 2180 700 0 0 {name=l174 lab=TESTI}
 C {lab_pin.sym} 2220 730 0 1 {name=l175 lab=TBT}
 C {lab_pin.sym} 2220 700 0 1 {name=l176 lab=VDD}
-T {selection: 10 um lvt gates, 1.5 kOhm at slow-cold into 2.4 pF} 2450 -90 0 0 0.2 0.2 {}
+T {selection: 10 um lvt gates, 1.6 kOhm at slow-cold into 2.4 pF} 2450 -90 0 0 0.2 0.2 {}
 T {outside TEST the top plates rest at VCM through 5 um gates, under 4 kOhm at slow-cold} 2450 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -400 0 0 {name=MD1 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -430 0 1 {name=l177 lab=VREFP}
