@@ -124,7 +124,7 @@ coupling: layout
 # Run each block's shortest bench and the modulator at the crossings of the
 # specification's ranges, outside CI, and write doc/crossings.md from the run
 CROSSING_CORNERS := ss_hot_low_vdd,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high
-CROSSING_BENCHES := modulator bias_startup clockgen comparator switch_ron ota1_dc ota1_loop ota2_loop
+CROSSING_BENCHES := modulator fullscale testmode powerup bias_startup clockgen comparator switch_ron ota1_dc ota1_loop ota2_loop
 CROSSING_RUN := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS)
 crossings: netlist layout merged
 	$(CROSSING_RUN) --out build/signoff/crossings > build/crossings.log 2>&1; echo $$? > build/crossings.status

@@ -229,3 +229,101 @@ found two more cases. Both held for the plan and are closed as below.
      - density_error is the absolute difference of density_model and
        density. Its test takes unequal values in both orders.
      - tests/test_model_measures.py; row model_agreement at every corner.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The released project was run as CI runs it, and three reviewers then worked
+on copies of it: one derived the model's noise again and measured each source
+alone, one read every netlist and ran the test-mode bench with and without
+the extracted couplings, and one ran the loop decks under other solver
+settings. The rows below are their findings, with the fix in this release
+and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - M1
+     - The 15 test-mode runs kept reltol=1e-3, and 64 to 150 of each run's
+       544 decisions went against the sign of v2. They widened the 256-cycle
+       count to about 2.6 counts against one count of margin at ff_hot. The
+       decision measure's 5 mV band was also narrower than the comparator's
+       offset, so a sample with 6.5 mV of offset read wrong decisions at any
+       tolerance.
+     - serious
+     - LOOP_FIX
+     - LOOP_COVER
+   * - M2
+     - The model bench drew every level at both corners from one seed, the
+       quietest of 32, and counted noise from bin 3 while its estimate
+       started at bin 1, so its peak SNDR stood 1.4 to 1.6 dB and another
+       0.6 dB above the mean over many seeds.
+     - serious
+     - MODEL_FIX
+     - MODEL_COVER
+   * - M3
+     - No circuit fault failed a row of the model. The short-load fault moved
+       the model's SNDR by about 3 dB and was caught by the transistors' gain
+       row only.
+     - serious
+     - FAULT_FIX
+     - FAULT_COVER
+   * - M4
+     - The extraction put about 11.5 fF a side from DP to XP and DN to XN,
+       across CFB1 only, and the TEST charge balance at ff_hot sat 0.0055
+       toward 0.5.
+     - serious
+     - About 9.1 to 9.6 fF of it is Magic's count of metal4 over metal3
+       through the MIM top plate, and about 2 fF is real wiring, shown by
+       extracting copies with the MIM plane placed between metal3 and metal4
+       (2.40 fF) and with the strips over CFB1 erased (1.90 fF). No drawing
+       of the first integrator alone removes the count, so the sampler is to
+       be drawn with the test pair's difference units exactly as CFB1's
+       units. The charge balance is printed beside each count.
+     - make coupling (doc/measurements.md, "Coupling of DP to XP in the
+       first integrator"); rows test_high and test_low with their printed
+       balance; the drawn sampler waits in signoff/pending (sampler1_drawn).
+   * - M5
+     - The top level budgeted the XP and XN route to ground only, and each fF
+       of coupling from DP to XP costs about 0.0004 of TEST density at
+       ff_hot.
+     - serious
+     - spice/modulator.spice carries 1.5 fF a side from DP to XP and from DN
+       to XN for 50 um of the route at 2 um (0.031 fF/um by Magic's rules),
+       with the DAC switches at the first integrator's end, and the first
+       integrator's loop fixture carries the same.
+     - rows test_high and test_low; row integrator1_pm.
+   * - M6
+     - From a DC start the second OTA's summing-node common mode reached VCM
+       only after 25 to 28 cycles, against the 32 settling cycles of the
+       TEST procedure.
+     - moderate
+     - The powerup bench counts the cycles from the end of a 1 us supply
+       ramp, in test mode, until the common modes settle within 5 mV, and
+       the TEST procedure waits 64 cycles after power-up.
+     - row powerup_settle (at most 48 cycles) at every corner.
+   * - M8
+     - The loop benches started with the comparator's latch at its
+       metastable point and the first integrator's inputs floating, so the
+       first decisions followed junction leakage and moved with any change
+       of the netlist.
+     - moderate
+     - Every loop bench starts from a stated initial condition: the latch
+       holding a zero and both integrators' summing nodes and outputs at VCM
+       (benches/start.spice). The powerup bench starts from a supply ramp.
+     - START_COVER
+   * - M7
+     - Comments disagreed with values (CFB2, the first OTA's tail slew), and
+       the kit's buf_2 pin driver has no junction areas.
+     - minor
+     - The comments were mended. The driver with junction areas draws at most
+       0.04 % more charge into the tester's 5 pF and switches at most 0.02 ns
+       later, and the bit is read while CLK is low, so the kit's netlist is
+       kept.
+     - make bs-driver (doc/measurements.md, "Bit-stream driver").
