@@ -144,6 +144,15 @@ Run the decimator's testbench and reset test, or its flow, on their own:
     bash tests/logic/run.sh
     bash flow/run.sh
 
+Check that the merged netlist of the extracted first integrator, which every
+row simulates, runs like Magic's own netlist (40 cycles at three corners),
+measure the first integrator's extracted coupling from DP to XP and its
+parts, or compare the bit-stream driver with and without junction areas:
+
+    make merge-check
+    make coupling
+    make bs-driver
+
 Run each block's shortest bench and the modulator at the crossings of the
 specification's ranges (slow and fast transistors against the other end of
 the passives, supply or temperature), outside CI, and write doc/crossings.md
@@ -181,4 +190,7 @@ from the run:
 | crossings/ | the configuration of the crossing corners and the script that writes doc/crossings.md |
 | scripts/setup.sh | the tool set-up that make and CI share |
 | scripts/cpu_table.py | the CPU table of a sign-off run, for doc/measurements.md |
+| scripts/merge_fingers.py | writes the merged netlist of the extracted first integrator (build/merged), one instance for each group of parallel fingers |
+| merge/, scripts/merge_check.py | the configuration and script of make merge-check |
+| scripts/dp_xp_coupling.py | make coupling: extracts copies of the first integrator's layout to split its DP to XP coupling |
 | doc/ | datasheet, the model and decimator guides, design review, measurements, crossings, the layout picture and the model's plots with their scripts, and the notes on design failures |
