@@ -100,7 +100,7 @@ Extracted, 256 counted cycles after 32 settling cycles, from
 
 ### Signal band (model)
 
-The in-band figures come from the real-number model (doc/model.md) over
+The in-band figures come from the real-number model, described in "Real-number model", over
 65,536 samples, with its parameters simulated from the transistors at the
 same corner (extracted first integrator): the gain staircase of both OTAs,
 each loop's time constant and feedback factor, the slew rate with the
@@ -135,15 +135,23 @@ over the loop's noise bandwidth, and its flicker noise integrated across the
 counted bins. The model injects the same sources from seeded generators, so
 its SNDR includes them. At -3 dBFS the model's SNDR lies within 0.1 dB of the
 SNR that the estimate gives, so the noise sources and their estimate account
-for the in-band noise. The quantization noise alone lies about 12 dB lower.
-Each source injected alone in the model measures within 0.2 dB of its
-estimate (tests/test_model.py, 16 to 32 seeds).
+for the in-band noise. With the noise generators off, the SNDR at -6 dBFS
+lies 14 dB (ss_cold) and 17 dB (ff_hot) above the SNDR with them on, so the
+quantization noise and the distortion add less than 0.2 dB. Each source
+injected alone in the model measures within 0.2 dB of its estimate
+(tests/test_model.py, 16 to 32 seeds).
 
-Earlier figures of 88.3 and 87.0 dB stood about 2 dB above the estimate for
-two reasons. Every level was drawn from one seed, which was the quietest of
-32 (the mean over 32 seeds lies 1.3 to 1.6 dB lower), and the measure counted
-noise from bin 3 while the estimate counted flicker noise from bin 1, which
-put another 0.6 dB between them (failure note "Model SNDR from one seed").
+Earlier figures of 88.3 and 87.0 dB stood above the estimate for two
+reasons. Every level was drawn from one seed, which lies 1.8 and 1.4 dB above
+the 16-seed mean at the peak, and the estimate counted flicker noise from
+bin 1 while the measure started at bin 3, which put the estimate's SNR
+0.6 dB too low (failure note "Model SNDR from one seed").
+
+The bench takes 64.7 s of user CPU at ss_cold and 73.7 s at ff_hot, one
+corner a run under `/usr/bin/time`, about 5 s a corner more than the
+one-seed bench. The 129 records take about 16 s of that, and the parameter
+simulations and the Verilator build the rest (Measurements, section "Model
+noise over many seeds").
 
 ![SNDR against input level](model_sndr.png)
 

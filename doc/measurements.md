@@ -353,6 +353,61 @@ tester's 5 pF, by `make bs-driver`, from the schematic.
 The bit is set just after CLK rises and read while CLK is low, so the kit's
 netlist is kept.
 
+## Model noise over many seeds
+
+The model bench averages the signal and noise power of 16 records a level,
+each with its own seed, and every corner draws its own 16 seeds. The figures
+below are model figures, with parameters simulated from the extracted first
+integrator and the schematics of the other cells, from `signoff sim
+signoff/kaycapsigma.toml model --corner tt,ss_cold,ff_hot -j 1`. The
+one-seed row comes from the same command on commit 844b0e8, before the
+change, and the CPU row from a run of one corner at a time under
+`/usr/bin/time -v`, three corners side by side.
+
+| figure | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| peak SNDR, mean noise power of 16 seeds (row sndr) | 85.96 | 86.46 | 85.54 | dB |
+| level at the peak | -0.5 | -0.5 | -0.5 | dBFS |
+| spread of one record's SNDR at the peak (standard deviation) | 0.65 | 0.49 | 0.60 | dB |
+| lowest record at the peak | 84.94 | 85.48 | 84.49 | dB |
+| SNDR at -3 dBFS, 16 seeds | 83.53 | 84.04 | 83.16 | dB |
+| SNR at -3 dBFS from the noise estimate in the same 121 bins | 83.70 | 84.12 | 83.22 | dB |
+| in-band noise estimate, 121 bins | 16.35 | 15.57 | 17.27 | aF rms |
+| THD at -6 dBFS, noise off (row thd) | -101.11 | -100.67 | -101.41 | dBc |
+| SNDR at -6 dBFS, noise off | 96.52 | 94.98 | 96.93 | dB |
+| peak SNDR of the one-seed bench (seed 1 at every corner) | 87.74 | 88.25 | 86.95 | dB |
+| user CPU of the bench, one corner a run | 66.4 | 64.7 | 73.7 | s |
+
+The three corners in one run took 214.7 s of user CPU against 199.0 s for
+the one-seed bench, run beside it on the same machine, so the 16 seeds cost
+about 5 s more a corner (8 %). The 129 records (8 levels of 16 and the
+noise-off record) take about 16 s a corner, and building only the record
+harness with Verilator, and the leak run with Icarus, saves about 10 s of the
+one-seed bench's two Verilator builds.
+
+## Planted faults of the model rows
+
+Each fault was applied to a copy of the project with `patch -p1`, built with
+`make netlist layout merged`, and run with `signoff sim
+signoff/kaycapsigma.toml model --corner ss_cold,ff_hot -j 2`. The copy with
+the small tail also passed `signoff run signoff/integrator1.toml --only lvs`.
+
+| copy | corner | peak SNDR, 16 seeds | THD at -6 dBFS | leak_ratio | user CPU of both corners |
+|---|---|---|---|---|---|
+| clean | ss_cold | 86.46 dB | -100.67 dBc | 1.0018 | 139.9 s |
+| clean | ff_hot | 85.54 dB | -101.41 dBc | 0.9789 | |
+| short loads (ota1_short_load.patch) | ss_cold | 82.86 dB | -99.58 dBc | 1.0057 | 134.6 s |
+| short loads | ff_hot | 82.18 dB | -101.31 dBc | 0.9935 | |
+| small tail (ota1_small_tail.patch) | ss_cold | 69.28 dB | -63.30 dBc | -1.1167 | 150.0 s |
+| small tail | ff_hot | 76.69 dB | -74.83 dBc | 0.4946 | |
+| limit | | at least 76 dB | at most -76 dBc | 0.92 to 1.08 | |
+
+The small tail (ota1_small_tail_thd) fails row thd at both corners, by
+12.7 dB at ss_cold and 1.2 dB at ff_hot, and row sndr at ss_cold. Its first
+integrator's time constant grows from 90 to 468 ns and its slew rate falls
+from 1.53 to 0.34 V/us at ss_cold. The short loads (ota1_short_load_sndr)
+leave both rows met, and signoff/pending lists that miss.
+
 ## Model speed
 
 One 65,536-sample record of the model (with 512 settling cycles, noise on)
@@ -388,10 +443,10 @@ its log, one thread a run, and parameters.py runs two decks at a time.
 | configuration | bench or fault | runs | corners and settings | seconds a run | seconds in all |
 |---|---|---|---|---|---|
 | kaycapsigma | modulator | 3 | tt, ss_cold, ff_hot, reltol=1e-4 | 594 | 1,781 |
-| kaycapsigma | modulator's agreement step (parameters and model) | 3 | after each modulator run | about 48 | about 143 |
+| kaycapsigma | modulator's agreement step (parameters and model) | 3 | after each modulator run (user CPU, measured at tt) | 34 | about 100 |
 | kaycapsigma | fullscale | 2 | tt at -0.5 and +0.5 pF, reltol=1e-4 | 589 | 1,178 |
 | kaycapsigma | testmode | 15 | 5 mismatch samples at each corner, 576 cycles a run, reltol=1e-3 | 449 | 6,734 |
-| kaycapsigma | model | 3 | tt, ss_cold, ff_hot: parameters, leak run, 129 records | about 76 | about 228 |
+| kaycapsigma | model | 3 | tt, ss_cold, ff_hot: parameters, leak run, 129 records (user CPU) | 68 | 205 |
 | kaycapsigma | ota1_loop | 3 | tt, ss_cold, ff_hot | 3 | 8 |
 | kaycapsigma | ota2_loop | 3 | tt, ss_cold, ff_hot | 3 | 8 |
 | kaycapsigma | ota1_dc | 8 | each corner over 0.3 and 0.38 V, ff_hot at 1.62 V, ss_cold at 85 C | 28 | 227 |
@@ -403,8 +458,8 @@ its log, one thread a run, and parameters.py runs two decks at a time.
 | kaycapsigma | flow | 1 | no corner, OpenROAD on 2 cores (wall time) | 277 | 277 |
 | kaycapsigma | fault bias_startup_open | 6 | reruns bias_settle at each corner and ramp | 1 | 6 |
 | kaycapsigma | fault ota1_short_load_gain | 3 | reruns ota1_dc_gain at each corner | 37 | 111 |
-| kaycapsigma | fault ota1_short_load_sndr | 2 | reruns the model bench at ss_cold and ff_hot | about 78 | about 156 |
-| kaycapsigma | fault ota1_small_tail_thd | 2 | reruns the model bench at ss_cold and ff_hot | about 78 | about 156 |
+| kaycapsigma | fault ota1_short_load_sndr | 2 | reruns the model bench at ss_cold and ff_hot (user CPU) | 67 | 135 |
+| kaycapsigma | fault ota1_small_tail_thd | 2 | reruns the model bench at ss_cold and ff_hot (user CPU) | 75 | 150 |
 | kaycapsigma | fault comb_sign | 1 | reruns the logic bench | 4 | 4 |
 | integrator1 | integrator1_loop | 3 | tt, ss_cold, ff_hot | 15 | 45 |
 | integrator1 | fault swapped_unit | | rebuilds the layout and reruns LVS, no simulation | | |
@@ -419,16 +474,14 @@ which only a row of the project's own configuration asks for, starts after
 about 1,100 s and ends the spec check. That puts the wall time within a
 minute of the 30-minute budget, with no room for another long run.
 
-The rows of the model, the agreement step and the two model faults marked
-"about" are that CI run's figures with a change measured since then, not a
-CI run. The model bench now averages 16 seeds a level and runs 129 records
-a corner (8 levels of 16, and the noise-off THD record), and it builds only
-the record harness with Verilator and the leak run with Icarus.
-`/usr/bin/time -v signoff sim signoff/kaycapsigma.toml model --corner
-ss_cold` took 86.6 s of user CPU against 68.9 s before the change on the same
-machine, so the bench costs about 18 s more a corner. The agreement step
-builds its one 288-cycle record with Icarus (0.2 s) in place of two
-Verilator builds (26 s of user CPU, 14.8 s for the record harness and 11.2 s
-for the leak run). The planted tail fault took 83 s at ss_cold and 102 s at
-ff_hot of user CPU in the same way, and the short-load fault 183 s for both
-corners.
+The rows of the model, the agreement step and the two model faults that say
+user CPU were measured after that CI run with `/usr/bin/time -v` around
+`signoff sim` (sections "Model noise over many seeds" and "Planted faults of
+the model rows"). The model bench now runs 129 records a corner and costs
+about 5 s of user CPU more a corner than the one-seed bench beside it. The
+agreement step builds its one 288-cycle record with Icarus (0.1 s) in place
+of two Verilator builds (about 10 s of user CPU each). Its parameter runs
+took 33.1 s of ngspice CPU after `signoff sim signoff/kaycapsigma.toml
+modulator --corner tt`, which printed density_model = 0.671875 and
+density_error = 0.004024, and Verilator gave the same 288 bits from the same
+parameters.

@@ -261,8 +261,9 @@ densities, and the temperature to 0 K for kT/C), and the one kept is raised
 than 0.01 dB. The test runs a -6 dBFS tone with 16 seeds for kT/C and the
 OTA's thermal noise and 32 for its flicker noise, which spreads most, refers
 the mean noise power to the input through the tone, and holds it within
-0.5 dB of the estimate in the same 121 bins. The noise checks take about
-8 s of CPU.
+0.5 dB of the estimate in the same 121 bins. The noise checks run 64
+records, which add 5 to 12 s of user CPU to the test (31.7 to 40.0 s against
+27.0 to 28.2 s without them, on a machine shared with other runs).
 
 The figures below come from the model with model/nominal.txt, built with
 Verilator, noise off unless the row says otherwise.
