@@ -100,14 +100,14 @@ Extracted, 256 counted cycles after 32 settling cycles, from
 
 ### Signal band (model)
 
-The in-band figures come from the real-number model, described in "Real-number model", over
-65,536 samples, with its parameters simulated from the transistors at the
-same corner (extracted first integrator): the gain staircase of both OTAs,
-each loop's time constant and feedback factor, the slew rate with the
-largest real charge step, the OTA noise densities from .noise, and every
-capacitance of the charge balance. They come from `signoff sim
-signoff/kaycapsigma.toml model --corner ss_cold,ff_hot`, the run that `make
-plots` makes. The tone is at 101.6 Hz, and the band is 1 kHz.
+The in-band figures come from the real-number model, described in
+"Real-number model", over 65,536 samples, with its parameters simulated from
+the transistors at the same corner (extracted first integrator): the gain
+staircase of both OTAs, each loop's time constant and feedback factor, the
+slew rate with the largest real charge step, the OTA noise densities from
+.noise, and every capacitance of the charge balance. They come from `signoff
+sim signoff/kaycapsigma.toml model --corner ss_cold,ff_hot`, the run that
+`make plots` makes. The tone is at 101.6 Hz, and the band is 1 kHz.
 
 Each level of the sweep runs 16 records with the noise generators on, each
 from its own seed, and the SNDR is taken from the mean signal and noise power

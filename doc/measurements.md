@@ -483,5 +483,5 @@ agreement step builds its one 288-cycle record with Icarus (0.1 s) in place
 of two Verilator builds (about 10 s of user CPU each). Its parameter runs
 took 33.1 s of ngspice CPU after `signoff sim signoff/kaycapsigma.toml
 modulator --corner tt`, which printed density_model = 0.671875 and
-density_error = 0.004024, and Verilator gave the same 256 counted bits from the same
-parameters.
+density_error = 0.004024, and Verilator gave the same 256 counted bits from
+the same parameters.
