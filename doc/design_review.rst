@@ -265,15 +265,25 @@ and the run that covers it.
        started at bin 1, so its peak SNDR stood 1.4 to 1.6 dB and another
        0.6 dB above the mean over many seeds.
      - serious
-     - MODEL_FIX
-     - MODEL_COVER
+     - The model bench averages the signal and noise power of 16 seeds at
+       every level, with seeds taken from the corner's name so that each
+       corner draws its own set, and prints the spread of one record beside
+       the peak. The measure and the estimate count the same 121 bins (bins
+       3 to 128 less the tone's 11 to 15).
+     - row sndr (86.5 and 85.5 dB at ss_cold and ff_hot, 0.49 and 0.60 dB
+       spread of one record, from the model); tests/test_model.py holds each
+       source injected alone within 0.5 dB of its estimate.
    * - M3
      - No circuit fault failed a row of the model. The short-load fault moved
        the model's SNDR by about 3 dB and was caught by the transistors' gain
        row only.
      - serious
-     - FAULT_FIX
-     - FAULT_COVER
+     - A second fault draws the first OTA's tail with two of its twelve
+       units, in the schematic and the layout script together. The first
+       integrator then slews, and the model's THD at -6 dBFS reads -63.3 and
+       -74.8 dBc at ss_cold and ff_hot. The short-load miss stays listed in
+       signoff/pending.
+     - fault ota1_small_tail_thd (fails spec:thd) in the faults check.
    * - M4
      - The extraction put about 11.5 fF a side from DP to XP and DN to XN,
        across CFB1 only, and the TEST charge balance at ff_hot sat 0.0055
