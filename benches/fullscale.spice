@@ -11,10 +11,11 @@ rtpol tpol_source tpol 1k
 
 xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
 
-.save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source) v(settled) v(xchip.v1p) v(xchip.v1n) v(xchip.v2p) v(xchip.v2n) v(decision_gate)
-* Tighten the tolerance for the loop. At reltol=1e-3 a time step spans the
-* comparator's strobe, and the latch can settle on the wrong side of v2.
-.option reltol=1e-4
+.save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source) v(settled) v(xchip.v1p) v(xchip.v1n) v(xchip.v2p) v(xchip.v2n)
++ v(decision_gate) v(decision_held)
+* Determinate start and time-step comb
+.include start.spice
+.include step_comb.spice
 
 .tran 1n {(settle+count)/fclk+10n} 0 20n
 .include measure/density.spice

@@ -18,7 +18,8 @@ EXPECTED = {
     "decisions_swapped": {"decisions_wrong": (4.0, 0.01)},
     "decision_known": {"decision_left_ns": (8.0, 0.01), "left_c2_ns": (13.0, 0.01), "left_c7_ns": (11.0, 0.01)},
     "decision_missed": {"decision_left_ns": (-3893.25, 0.01), "left_c5_ns": (-1940.125, 0.01)},
-    "density_step": {"density": (0.734375, 0.0005), "power_uw": (90.0, 0.05), "refp_ua": (10.0, 0.01)},
+    "density_step": {"density": (0.734375, 0.0005), "power_uw": (90.0, 0.05), "refp_ua": (10.0, 0.01),
+                     "density_balance": (0.7306641, 0.0005)},
     "phases_known": {"gap_p1d_p2_ns": (13.0, 0.01), "gap_p2d_p1_ns": (10.0, 0.01), "advance_p1_ns": (9.0, 0.01),
                      "advance_p2_ns": (7.0, 0.01)},
     "phases_swapped": {"gap_p1d_p2_ns": (-5.0, 0.01), "gap_p2d_p1_ns": (10.0, 0.01), "advance_p1_ns": (9.0, 0.01),
@@ -35,7 +36,8 @@ EXPECTED = {
                              "flatness": (0.001801, 0.000003)},
     "switch_ron_resistors": {"ron5_band_kohm": (3.5, 0.001), "ron5_sweep_kohm": (3.5, 0.001), "ron10_band_kohm": (2.0, 0.001), "ron10_sweep_kohm": (2.0, 0.001),
                              "ron20_band_kohm": (1.0, 0.001), "ron20_sweep_kohm": (4.0, 0.001)},
-    "test_densities_step": {"density_high": (0.734375, 0.0005), "density_low": (0.3125, 0.0005)},
+    "test_densities_step": {"density_high": (0.734375, 0.0005), "density_low": (0.3125, 0.0005),
+                            "density_high_balance": (0.7380859, 0.0005), "density_low_balance": (0.3069336, 0.0005)},
 }
 
 # Inputs that must give no figure and an error
