@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist layout merged merge-check picture plots run test check signoff switch-sweep bs-driver coupling crossings clean
+.PHONY: all setup netlist layout merged merge-check fullscale-p050 comparator-offset picture plots run test check signoff switch-sweep bs-driver coupling crossings clean
 
 all: netlist layout merged
 
@@ -58,6 +58,16 @@ $(MERGED): $(LAYOUT) build/xschem/integrator1.spice scripts/merge_fingers.py
 # netlist at each corner, and compare their bits and integrator outputs
 merge-check: netlist layout
 	signoff sim merge/check.toml merge_check --corner tt,ss_cold,ff_hot -j 3
+
+# Run the modulator at +0.5 pF at the typical corner, with its swing and
+# decision rows, outside CI
+fullscale-p050: netlist layout merged
+	signoff sim fullscale/p050.toml fullscale --corner tt --at dcap=0.5p
+
+# Measure the comparator's offset over five mismatch samples at each corner,
+# which sets the decision band of the loop benches
+comparator-offset: netlist
+	signoff sim offset/comparator.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 5 -j 4
 
 # Render the layout picture of the datasheet
 picture: doc/integrator1_layout.png

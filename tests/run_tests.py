@@ -14,7 +14,8 @@ CASES = HERE / "cases"
 # Known answers, worked out in each case's header
 EXPECTED = {
     "loop_margin_two_pole": {"dm_pm_deg": (62.134, 0.2), "cm_pm_deg": (67.496, 0.2)},
-    "decisions_known": {"decisions_wrong": (2.0, 0.01)},
+    "decisions_known": {"decisions_wrong": (2.0, 0.01), "decision_drift_mv": (0.0, 0.05)},
+    "decisions_band": {"decisions_wrong": (2.0, 0.01), "decision_drift_mv": (1.5, 0.05)},
     "decisions_swapped": {"decisions_wrong": (4.0, 0.01)},
     "decision_known": {"decision_left_ns": (8.0, 0.01), "left_c2_ns": (13.0, 0.01), "left_c7_ns": (11.0, 0.01)},
     "decision_missed": {"decision_left_ns": (-3893.25, 0.01), "left_c5_ns": (-1940.125, 0.01)},
