@@ -62,7 +62,7 @@ merge-check: netlist layout
 # Run the modulator at +0.5 pF at the typical corner, with its swing and
 # decision rows, outside CI
 fullscale-p050: netlist layout merged
-	signoff sim fullscale/p050.toml fullscale --corner tt --at dcap=0.5p
+	signoff sim fullscale/p050.toml fullscale_p050 --corner tt
 
 # Measure the comparator's offset over five mismatch samples at each corner,
 # which sets the decision band of the loop benches

@@ -13,7 +13,7 @@ rtpol tpol_source tpol 1k
 xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
 
 .save v(bs) v(vdd) v(sample) v(xchip.v1p) v(xchip.v1n) v(decision_gate) v(decision_held)
-+ v(xchip.v2p) v(xchip.v2n) v(decision_drift)
++ v(xchip.v2p) v(xchip.v2n) v(decision_drift) v(xchip.xcore.p1)
 * Determinate start and time-step comb
 .include start.spice
 .include step_comb.spice

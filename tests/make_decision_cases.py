@@ -59,6 +59,7 @@ def deck(title, header, v2_mv, bits, v2n_node="xchip.v2n", swap=False, late=None
 vbs bs 0 {staircase(bs)}
 vv2p xchip.v2p 0 {staircase(v2p, late)}
 vv2n {v2n_node} 0 {staircase(v2n)}
+vp1 xchip.xcore.p1 0 0
 rbs bs 0 1meg
 .tran 10n {{decided/fclk+10n}}
 .include ../../benches/measure/decisions.spice

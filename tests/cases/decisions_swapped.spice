@@ -19,6 +19,7 @@ vv2n xchip.v2n 0 pwl(0 0.93000 1.954125e-06 0.93000 1.955125e-06 0.93000 3.90725
 + 5.861375e-06 0.86000 7.813500e-06 0.86000 7.814500e-06 0.95000 9.766625e-06 0.95000 9.767625e-06 0.86500 1.171975e-05 0.86500
 + 1.172075e-05 0.90500 1.367288e-05 0.90500 1.367387e-05 0.89500 1.562600e-05 0.89500 1.562700e-05 0.97500 1.757912e-05 0.97500
 + 1.758012e-05 0.82500)
+vp1 xchip.xcore.p1 0 0
 rbs bs 0 1meg
 .tran 10n {decided/fclk+10n}
 .include ../../benches/measure/decisions.spice

@@ -95,17 +95,17 @@ holds the table of the settings tried). At reltol=1e-4 none did. Breakpoints
 every 0.25 ns around each strobe also cleared them, at the same cost, and
 Gear integration, trtol=1, chgtol=1e-16 and reltol=3e-4 did not.
 
-The modulator and fullscale benches therefore set reltol=1e-4, and each loop
-bench prints decisions_wrong, the count of decisions in its counted window
-that disagree with the sign of v2 by more than 5 mV (benches/measure/decisions.spice,
-with known-answer tests). Rows decisions_p025, decisions_m050 and
-decisions_p050 hold it at zero. A 288-cycle run then takes about 445 s
-against 138 s. The testmode bench, 15 runs of 576 cycles, stays at
+The modulator and fullscale benches therefore set reltol=1e-4 until the
+time-step comb below replaced it, and each loop bench printed
+decisions_wrong, the count of decisions in its counted window that disagreed
+with the sign of v2 by more than 5 mV. Rows decisions_p025, decisions_m050
+and decisions_p050 held it at zero. A 288-cycle run then took about 445 s
+against 138 s. The testmode bench, 15 runs of 576 cycles, stayed at
 reltol=1e-3 to keep CI within its time (at 1e-4 one sample took 885 to 927 s,
 and the 15 samples alone would take about 230 CPU minutes). Its counts move
 by up to three (0.012) against the tighter runs, as the table below shows,
 and the sample at ff_hot that read 0.7345, one count above the window, reads
-0.7462 at 1e-4. It prints decisions_wrong without a row.
+0.7462 at 1e-4. It printed decisions_wrong without a row.
 
 | run | reltol | TPOL low | TPOL high | decisions_wrong |
 |---|---|---|---|---|
@@ -139,6 +139,141 @@ The 1e-3 rows come from the CI run of commit ab80f77 and the 1e-4 rows from
 `signoff sim signoff/kaycapsigma.toml testmode --corner ff_hot --samples 5`
 with the configuration's reltol set to 1e-4 in a copy, stopped after the
 samples shown. Those copies were made before the decision count was added.
+
+### Time-step comb of the loop benches
+
+The modulator, fullscale and testmode benches run at the configuration's
+reltol=1e-3 with the trapezoidal rule, and each includes a comb of
+breakpoints (benches/step_comb.spice). The comb only sets the time step. It
+is a PWL source on a node of its own through 1 kOhm, connected to nothing of
+the circuit. Its corners lie 0.5 ns apart from 22 to 48 ns after each rise
+of CLK, over P1's rise (24.5 to 46.8 ns at the three corners and the four
+crossings, from the clockgen bench), and 1 ns apart from 48 to 74 ns, over
+the rest of P1DB's fall (36.5 to 71.6 ns). If the clock generator changes,
+move the windows with its figures. Every loop bench also starts from a
+stated condition (benches/start.spice): the latch holds a zero, and both
+integrators' summing nodes and outputs start at VCM.
+
+The settings were compared on the 288-cycle modulator run at tt and +0.25 pF
+(extracted first integrator, merged fingers). Each run is a copy of the deck
+that `signoff sim signoff/kaycapsigma.toml modulator --corner tt` writes,
+changed only in its step setting and in the nodes that it saves, run as
+`ngspice -b -r run.raw run.sp` on one thread with `set filetype=ascii`, four
+runs side by side. `python3 scripts/strobe_decisions.py run.raw 32 288` then
+reads each counted cycle's bit in the middle of phase 1 against v2 at P1's
+crossing of half supply. The time is ngspice's total analysis time.
+
+| step setting | ngspice time | ones of 256 | decisions against v2 | largest v2 of those | beyond 40 mV | step across P1's rise |
+|---|---|---|---|---|---|---|
+| reltol=1e-3, no comb | 131 s | 173 | 35 | 361 mV | 30 | 3.84 ns |
+| reltol=1e-4, no comb | 344 s | 172 | 1 | 0.05 mV | 0 | 0.033 ns |
+| comb 1 ns apart from 20 to 78 ns | 226 s | 172 | 6 | 14.1 mV | 0 | 0.218 ns |
+| comb 0.5 ns apart from 20 to 54 and 66 to 78 ns | 264 s | 172 | 1 | 0.78 mV | 0 | 0.106 ns |
+| comb 0.5 ns apart from 22 to 48 ns and 1 ns apart to 74 ns (used) | 249 s | 172 | 6 | 3.35 mV | 0 | 0.107 ns |
+| step sensor on P1 and P1DB, no comb | 146 s | 174 | 35 | 361 mV | 31 | 3.84 ns |
+
+The comb in use costs 1.90 times the bare reltol=1e-3 run and 0.72 times
+reltol=1e-4. The 1 ns comb and the step sensor are described in
+doc/failures/comb-pitch.md. The same deck under `signoff sim` (the comb in
+use, 252.5 s) read a density of 0.6719 and a charge balance of 0.6709, and
+no wrong decision. The six decisions of the comb in use that go
+against v2 all lie within 3.4 mV of zero, inside the comparator's own offset
+spread.
+
+### Decision band
+
+A decision counts as wrong only when the held v2 lies outside a band of
+40 mV (benches/measure/decisions.spice). The band is the comparator's offset
+spread plus the drift of v2 from the hold to the strobe. The offset comes
+from the comparator_offset bench (`make comparator-offset`, which runs
+`signoff sim offset/comparator.toml comparator_offset --corner
+tt,ss_cold,ff_hot --samples 5 -j 4`, schematic). It strobes the comparator
+every 100 ns with ideal P1 and P1DB, through the 35 kOhm and 0.79 pF of the
+comparator bench, while the input ramps from -45 to +45 mV and back at
+0.5 mV a strobe. The offset is the mean of the input at the first one on the
+way up and at the first zero on the way down.
+
+| corner | offsets of samples 1 to 5 | mean | standard deviation | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|---|
+| tt | -11.75, 8.25, -4.25, 16.75, 2.25 mV | 2.25 mV | 11.0 mV | -30.8 mV | 35.3 mV |
+| ss_cold | -12.75, 8.75, -4.00, 18.00, 0.50 mV | 2.10 mV | 11.8 mV | -33.3 mV | 37.5 mV |
+| ff_hot | -10.00, 7.50, -5.00, 13.00, 7.50 mV | 2.60 mV | 9.7 mV | -26.4 mV | 31.6 mV |
+
+The two trip points of a sample lie 0.07 to 1.09 mV apart (hysteresis_mv),
+within about two steps of the ramp. The 15 runs took 324 s of ngspice time (22 s a run). The
+band takes the largest of these limits, 37.5 mV at ss_cold, and adds 2.5 mV
+for the drift of v2 from the hold to the strobe. Every loop bench prints
+that drift as decision_drift_mv, the largest change of v2 after the hold
+while P1 is below a tenth of the supply, up to 47 ns after CLK rises. It read
+0.74 mV in the modulator run at ss_cold, 0.30 mV at ff_hot, and 1.09 mV and
+1.43 mV in the full-scale runs at tt (-0.5 and +0.5 pF), and
+scripts/strobe_decisions.py read at most 0.89 mV in the modulator run at tt. The test-mode runs
+below were made at commit 3bda229, before P1 gated the measure, so their
+figure (0.95 to 2.99 mV) also takes in the comparator's kickback after an
+earlier strobe. The known-answer cases decisions_known, decisions_swapped and
+decisions_band check the count, the edge of the band and the drift.
+tests/make_decision_cases.py writes them from the band in the measure.
+
+### Test-mode runs with the comb
+
+All 15 test-mode runs were made once with the comb and the band, at commit
+3bda229, by `signoff sim signoff/kaycapsigma.toml testmode --corner
+tt,ss_cold,ff_hot --samples 5 -j 4`. These are the runs of rows test_high,
+test_low and testmode_decisions. Each run is 576 cycles, and the time is
+ngspice's total analysis time of the run, four runs side by side. The charge
+balance (density_high_balance and density_low_balance) is the density that
+the input balances over the same cycles, free of the residue that the window
+leaves on v1 (benches/measure/balance.spice).
+
+| corner | sample | TPOL low | its balance | TPOL high | its balance | decisions_wrong | decision_drift_mv | ngspice time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.7460 | 0.7451 | 0.2540 | 0.2563 | 0 | 2.96 mV | 553 s |
+| tt | 2 | 0.7423 | 0.7449 | 0.2577 | 0.2555 | 0 | 2.23 mV | 554 s |
+| tt | 3 | 0.7462 | 0.7441 | 0.2540 | 0.2548 | 0 | 2.32 mV | 549 s |
+| tt | 4 | 0.7425 | 0.7446 | 0.2579 | 0.2556 | 0 | 2.05 mV | 539 s |
+| tt | 5 | 0.7425 | 0.7443 | 0.2539 | 0.2551 | 0 | 2.40 mV | 559 s |
+| ss_cold | 1 | 0.7460 | 0.7455 | 0.2540 | 0.2559 | 0 | 2.99 mV | 534 s |
+| ss_cold | 2 | 0.7460 | 0.7451 | 0.2540 | 0.2553 | 0 | 2.55 mV | 530 s |
+| ss_cold | 3 | 0.7423 | 0.7444 | 0.2540 | 0.2545 | 0 | 0.95 mV | 554 s |
+| ss_cold | 4 | 0.7425 | 0.7450 | 0.2538 | 0.2550 | 0 | 2.06 mV | 537 s |
+| ss_cold | 5 | 0.7423 | 0.7445 | 0.2540 | 0.2548 | 0 | 1.95 mV | 539 s |
+| ff_hot | 1 | 0.7423 | 0.7448 | 0.2579 | 0.2569 | 0 | 2.32 mV | 584 s |
+| ff_hot | 2 | 0.7423 | 0.7443 | 0.2577 | 0.2560 | 0 | 2.23 mV | 589 s |
+| ff_hot | 3 | 0.7423 | 0.7436 | 0.2540 | 0.2553 | 0 | 2.13 mV | 596 s |
+| ff_hot | 4 | 0.7425 | 0.7441 | 0.2579 | 0.2560 | 0 | 1.87 mV | 597 s |
+| ff_hot | 5 | 0.7385 | 0.7437 | 0.2538 | 0.2557 | 0 | 2.51 mV | 601 s |
+
+No decision outside the band went against v2 in any run. The counts read
+0.7385 to 0.7462 and 0.2538 to 0.2579, inside both windows, and their
+balances 0.7436 to 0.7455 and 0.2545 to 0.2569. The balance sits 0.0045 to
+0.0069 from the design values 0.75 and 0.25, towards 0.5 on both sides, near
+the 0.0055 that the design review's finding M4 (Review of the drawn core and
+the model) gives for the leak, the charge injection and the extracted DP to
+XP coupling. It spreads less than the count, whose 256-cycle window carries
+up to a count of residue on v1. The 15 runs took 8,415 s of ngspice time
+(140 CPU minutes), 530 to 601 s a run.
+
+### CPU of the loop runs
+
+CI's loop runs are the three modulator runs, the full-scale run at -0.5 pF
+and the 15 test-mode runs. With the comb their ngspice time, from the runs
+above and from `signoff sim signoff/kaycapsigma.toml modulator --corner
+ss_cold` and `--corner ff_hot` made the same way, is as follows.
+
+| bench | runs | corners | ngspice time a run | in all |
+|---|---|---|---|---|
+| modulator | 3 | tt, ss_cold, ff_hot, 288 cycles | 253 s, 310 s, 269 s | 832 s |
+| fullscale | 1 | tt at -0.5 pF, 288 cycles | 266 s | 266 s |
+| testmode | 15 | 5 mismatch samples at each corner, 576 cycles | 530 to 601 s | 8,415 s |
+| all loop runs | 19 | | | 9,513 s (159 CPU minutes) |
+
+That is 280 s for each 288 cycles, against a budget of about 260 s, so the
+loop runs stand about 9 CPU minutes over their 150. The modulator's
+agreement step (about 74 s a run) is not included. These runs were made four
+side by side on a machine that was running other jobs too; CI runs eight at
+a time with the flow and the parameter runs, which made the same runs take
+up to 1.6 times longer in the CI run below. The comparator offset runs
+(324 s) and the +0.5 pF full-scale run are outside CI.
 
 ## Merged fingers of the extracted first integrator
 
@@ -213,16 +348,23 @@ The same tt runs with the trapezoidal rule
 read 0.311 V at -0.5 pF (density 0.1641) and 0.298 V at +0.5 pF (0.8437).
 All of these ran at reltol=1e-3, where some decisions went the wrong way,
 and the swings below this paragraph are larger than the circuit's for that
-reason. At reltol=1e-4, which the fullscale bench now sets, with no wrong
-decision, v1 reads 0.138 V a side at -0.5 pF (density 0.1561) and 0.148 V at
-+0.5 pF (0.8437), and v2 0.097 V and 0.115 V (tt, `signoff sim
-signoff/kaycapsigma.toml fullscale --corner tt`). The
-settled v1 takes levels 17 mV apart. In the -0.5 pF run its mean is -0.072 V,
+reason. At reltol=1e-4, with no wrong decision, v1 read 0.138 V a side at
+-0.5 pF (density 0.1561) and 0.148 V at +0.5 pF (0.8437), and v2 0.097 V and
+0.115 V (tt, `signoff sim signoff/kaycapsigma.toml fullscale --corner tt`).
+With the time-step comb that the bench now uses, and no decision outside the
+band against v2, v1 reads 0.146 V a side at -0.5 pF (density 0.1561, charge
+balance 0.1581) and 0.160 V at +0.5 pF (0.8439, 0.8418), and v2 0.109 V and
+0.142 V. The -0.5 pF run is CI's (`signoff sim signoff/kaycapsigma.toml
+fullscale --corner tt`, 266 s of ngspice time). The +0.5 pF run holds only
+rows of the project's own (v1_swing_p050 and decisions_p050), so it left CI
+and is made by `make fullscale-p050` (fullscale/p050.toml, 279 s). The
+settled v1 takes levels 17 mV apart. In the trapezoidal -0.5 pF run at
+reltol=1e-3 its mean was -0.072 V,
 the level that the second integrator's feedback holds, its standard deviation
 0.078 V, and 0.311 V is one sample of 256, the next being 0.294 V. The
 largest settled value thus moves by a level or two with the numerics. The
 first OTA's flatness is held over 0.38 V a side, 1.22 times 0.311 V, and the
-swing rows hold v1 at 0.316 V, the flat range over 1.2, which leaves the tt
+swing rows hold v1 at 0.316 V, the flat range over 1.2, which left that
 run less than one level of margin. v2 settles well above the plan's 0.225 V a
 side; the plan accepts clipping of v2 beyond full scale, and no row bounds it.
 
@@ -416,4 +558,5 @@ full-scale runs at reltol=1e-4 a quarter. signoff dispatches the runs in the
 order of the rows, the locked rows first, so the full-scale run at +0.5 pF,
 which only a row of the project's own configuration asks for, starts after
 about 1,100 s and ends the spec check. That puts the wall time within a
-minute of the 30-minute budget, with no room for another long run.
+minute of the 30-minute budget, with no room for another long run. The
+full-scale run at +0.5 pF has since left CI for `make fullscale-p050`.

@@ -18,11 +18,12 @@ bit. The comparator's offset does not explain it, because the modulator bench
 is simulated without mismatch.
 
 A step control that follows the strobe was also tried. A behavioural
-current of 1 A times 1 - tanh((v(p1) - 0.5) / 0.1)^2 into 1 Ohm and 100 pF,
-on a node of its own, held the step to about 65 ps for a nanosecond after a
-clean edge in a small deck. In the loop it changed nothing (35 wrong
-decisions as without it, steps of 3.8 ns across P1's rise), because a step
-that jumps over the whole edge sees the current at zero at both of its ends.
+source of tanh((v(p1) - 0.5) / 0.1) drove 1 pF through 100 Ohm on a node of
+its own, and the same on P1DB about 0.9 V, so that the capacitor's
+truncation error would shorten the steps at each edge. In the loop it changed
+nothing (35 wrong decisions as without it, steps of 3.8 ns across P1's rise).
+Most likely a step that spans the whole edge sees the source settled at
+both of its ends, so nothing rejects it.
 
 ## Fix
 The comb now places its breakpoints 0.5 ns apart over the window of P1's
