@@ -174,24 +174,24 @@ crossing of half supply. The time is ngspice's total analysis time.
 
 The comb in use costs 1.90 times the bare reltol=1e-3 run and 0.72 times
 reltol=1e-4. The 1 ns comb and the step sensor are described in
-doc/failures/comb-pitch.md. The same deck under `signoff sim` (the comb in
-use, 252.5 s) read a density of 0.6719 and a charge balance of 0.6709, and
-no wrong decision. The six decisions of the comb in use that go
+doc/failures/comb-pitch.md. The modulator bench itself, at commit a0c6352
+(`signoff sim signoff/kaycapsigma.toml modulator --corner tt`, 254 s), read a
+density of 0.6719 and a charge balance of 0.6709, with no wrong decision. The six decisions of the comb in use that go
 against v2 all lie within 3.4 mV of zero, inside the comparator's own offset
 spread.
 
 ### Decision band
 
-A decision counts as wrong only when the held v2 lies outside a band of
-40 mV (benches/measure/decisions.spice). The band is the comparator's offset
-spread plus the drift of v2 from the hold to the strobe. The offset comes
-from the comparator_offset bench (`make comparator-offset`, which runs
-`signoff sim offset/comparator.toml comparator_offset --corner
-tt,ss_cold,ff_hot --samples 5 -j 4`, schematic). It strobes the comparator
-every 100 ns with ideal P1 and P1DB, through the 35 kOhm and 0.79 pF of the
-comparator bench, while the input ramps from -45 to +45 mV and back at
-0.5 mV a strobe. The offset is the mean of the input at the first one on the
-way up and at the first zero on the way down.
+A decision counts as wrong only when the held v2 lies outside a band of 40 mV
+(benches/measure/decisions.spice). The band is the comparator's offset spread
+plus the drift of v2 from the hold to the strobe. The offset comes from the
+comparator_offset bench (`make comparator-offset`, which runs `signoff sim
+offset/comparator.toml comparator_offset --corner tt,ss_cold,ff_hot --samples
+5 -j 4`, schematic). It strobes the comparator every 100 ns with ideal P1 and
+P1DB, through the 35 kOhm and 0.79 pF of the comparator bench, while the
+input ramps from -45 to +45 mV and back at 0.5 mV a strobe. The offset is the
+mean of the input at the first one on the way up and at the first zero on the
+way down.
 
 | corner | offsets of samples 1 to 5 | mean | standard deviation | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|---|
@@ -200,17 +200,19 @@ way up and at the first zero on the way down.
 | ff_hot | -10.00, 7.50, -5.00, 13.00, 7.50 mV | 2.60 mV | 9.7 mV | -26.4 mV | 31.6 mV |
 
 The two trip points of a sample lie 0.07 to 1.09 mV apart (hysteresis_mv),
-within about two steps of the ramp. The 15 runs took 324 s of ngspice time (22 s a run). The
-band takes the largest of these limits, 37.5 mV at ss_cold, and adds 2.5 mV
-for the drift of v2 from the hold to the strobe. Every loop bench prints
-that drift as decision_drift_mv, the largest change of v2 after the hold
-while P1 is below a tenth of the supply, up to 47 ns after CLK rises. It read
-0.74 mV in the modulator run at ss_cold, 0.30 mV at ff_hot, and 1.09 mV and
-1.43 mV in the full-scale runs at tt (-0.5 and +0.5 pF), and
-scripts/strobe_decisions.py read at most 0.89 mV in the modulator run at tt. The test-mode runs
-below were made at commit 3bda229, before P1 gated the measure, so their
-figure (0.95 to 2.99 mV) also takes in the comparator's kickback after an
-earlier strobe. The known-answer cases decisions_known, decisions_swapped and
+within about two steps of the ramp. The 15 runs took 329 s of ngspice time,
+and the stretch row comparator_offset prints the largest limit, 37.51 mV
+against 38 mV, the band less 2 mV. The band takes the largest of these
+limits, 37.5 mV at ss_cold, and adds 2.5 mV for the drift of v2 from the hold
+to the strobe. Every loop bench prints that drift as decision_drift_mv, the
+largest change of v2 after the hold while P1 is below a tenth of the supply,
+up to 47 ns after CLK rises. It read 0.54 mV, 0.74 mV and 0.30 mV in the
+modulator runs at tt, ss_cold and ff_hot, and 1.09 mV and 1.43 mV in the
+full-scale runs at tt (-0.5 and +0.5 pF), and scripts/strobe_decisions.py
+read at most 0.89 mV in the modulator run at tt. The test-mode runs below
+were made at commit 3bda229, before P1 gated the measure, so their figure
+(0.95 to 2.99 mV) also takes in the comparator's kickback after an earlier
+strobe. The known-answer cases decisions_known, decisions_swapped and
 decisions_band check the count, the edge of the band and the drift.
 tests/make_decision_cases.py writes them from the band in the measure.
 
@@ -256,16 +258,18 @@ up to a count of residue on v1. The 15 runs took 8,415 s of ngspice time
 ### CPU of the loop runs
 
 CI's loop runs are the three modulator runs, the full-scale run at -0.5 pF
-and the 15 test-mode runs. With the comb their ngspice time, from the runs
-above and from `signoff sim signoff/kaycapsigma.toml modulator --corner
-ss_cold` and `--corner ff_hot` made the same way, is as follows.
+and the 15 test-mode runs. With the comb their ngspice time is as follows.
+The test-mode runs are those above (commit 3bda229). The others were made at
+commit a0c6352 by `signoff sim signoff/kaycapsigma.toml modulator --corner
+tt` (and `--corner ss_cold`, `--corner ff_hot`) and `signoff sim
+signoff/kaycapsigma.toml fullscale --corner tt`.
 
 | bench | runs | corners | ngspice time a run | in all |
 |---|---|---|---|---|
-| modulator | 3 | tt, ss_cold, ff_hot, 288 cycles | 253 s, 310 s, 269 s | 832 s |
+| modulator | 3 | tt, ss_cold, ff_hot, 288 cycles | 254 s, 310 s, 269 s | 833 s |
 | fullscale | 1 | tt at -0.5 pF, 288 cycles | 266 s | 266 s |
 | testmode | 15 | 5 mismatch samples at each corner, 576 cycles | 530 to 601 s | 8,415 s |
-| all loop runs | 19 | | | 9,513 s (159 CPU minutes) |
+| all loop runs | 19 | | | 9,514 s (159 CPU minutes) |
 
 That is 280 s for each 288 cycles, against a budget of about 260 s, so the
 loop runs stand about 9 CPU minutes over their 150. The modulator's
@@ -355,7 +359,7 @@ With the time-step comb that the bench now uses, and no decision outside the
 band against v2, v1 reads 0.146 V a side at -0.5 pF (density 0.1561, charge
 balance 0.1581) and 0.160 V at +0.5 pF (0.8439, 0.8418), and v2 0.109 V and
 0.142 V. The -0.5 pF run is CI's (`signoff sim signoff/kaycapsigma.toml
-fullscale --corner tt`, 266 s of ngspice time). The +0.5 pF run holds only
+fullscale --corner tt` at commit a0c6352, 266 s of ngspice time). The +0.5 pF run holds only
 rows of the project's own (v1_swing_p050 and decisions_p050), so it left CI
 and is made by `make fullscale-p050` (fullscale/p050.toml, 279 s). The
 settled v1 takes levels 17 mV apart. In the trapezoidal -0.5 pF run at

@@ -75,3 +75,7 @@ The circuit was not changed. The loop benches must run at reltol=1e-4 or
 tighter with the trapezoidal rule and KLU, at 2.5 times the analysis time
 of reltol=1e-3. KLU plays no part, and neither Gear integration, a smaller
 charge tolerance, trtol=1 nor reltol=3e-4 removes the wrong decisions.
+
+The loop benches later returned to reltol=1e-3 with a comb of breakpoints
+over the strobe windows, which decided every decision beyond 3.4 mV of v2
+right at 0.72 of reltol=1e-4's time (doc/failures/comb-pitch.md).
