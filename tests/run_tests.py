@@ -14,11 +14,13 @@ CASES = HERE / "cases"
 # Known answers, worked out in each case's header
 EXPECTED = {
     "loop_margin_two_pole": {"dm_pm_deg": (62.134, 0.2), "cm_pm_deg": (67.496, 0.2)},
-    "decisions_known": {"decisions_wrong": (2.0, 0.01)},
+    "decisions_known": {"decisions_wrong": (2.0, 0.01), "decision_drift_mv": (0.0, 0.05)},
+    "decisions_band": {"decisions_wrong": (2.0, 0.01), "decision_drift_mv": (1.5, 0.05)},
     "decisions_swapped": {"decisions_wrong": (4.0, 0.01)},
     "decision_known": {"decision_left_ns": (8.0, 0.01), "left_c2_ns": (13.0, 0.01), "left_c7_ns": (11.0, 0.01)},
     "decision_missed": {"decision_left_ns": (-3893.25, 0.01), "left_c5_ns": (-1940.125, 0.01)},
-    "density_step": {"density": (0.734375, 0.0005), "power_uw": (90.0, 0.05), "refp_ua": (10.0, 0.01)},
+    "density_step": {"density": (0.734375, 0.0005), "power_uw": (90.0, 0.05), "refp_ua": (10.0, 0.01),
+                     "density_balance": (0.7306641, 0.0005)},
     "powerup_exponential": {"settle_cycles": (16.0, 0.01), "sum2_rest_mv": (-5.0, 0.01), "out2_rest_mv": (-14.0, 0.01)},
     "powerup_late_step": {"settle_cycles": (30.0, 0.01)},
     "powerup_never": {"settle_cycles": (64.0, 0.01)},
@@ -38,7 +40,8 @@ EXPECTED = {
                              "flatness": (0.001801, 0.000003)},
     "switch_ron_resistors": {"ron5_band_kohm": (3.5, 0.001), "ron5_sweep_kohm": (3.5, 0.001), "ron10_band_kohm": (2.0, 0.001), "ron10_sweep_kohm": (2.0, 0.001),
                              "ron20_band_kohm": (1.0, 0.001), "ron20_sweep_kohm": (4.0, 0.001)},
-    "test_densities_step": {"density_high": (0.734375, 0.0005), "density_low": (0.3125, 0.0005)},
+    "test_densities_step": {"density_high": (0.734375, 0.0005), "density_low": (0.3125, 0.0005),
+                            "density_high_balance": (0.7380859, 0.0005), "density_low_balance": (0.3069336, 0.0005)},
 }
 
 # Inputs that must give no figure and an error
