@@ -45,7 +45,8 @@ that now covers it. A run that is not built yet is named as such.
        0.105 (CINT1 = 38 U, CFB2 = 60 fF). Clipping of v2 beyond full scale
        is accepted.
      - bench fullscale prints v1_settled_v and v2_settled_v, with rows
-       v1_swing_m050 and v1_swing_p050 (at most 0.316 V) at tt, and rows
+       v1_swing_m050 (at most 0.316 V) at tt, and v1_swing_p050 by make
+       fullscale-p050 outside CI, and rows
        ota1_flatness_swing, ota1_flatness_swing_low_supply and
        ota1_flatness_swing_hot hold the flatness over 0.38 V a side, 1.2
        times the largest settled v1 seen (0.311 V at tt).
@@ -257,8 +258,17 @@ and the run that covers it.
        offset, so a sample with 6.5 mV of offset read wrong decisions at any
        tolerance.
      - serious
-     - LOOP_FIX
-     - LOOP_COVER
+     - Every loop bench runs at reltol=1e-3 with the trapezoidal rule and a
+       comb of breakpoints on a node of its own (0.5 ns apart over P1's rise,
+       1 ns over P1DB's fall), which only sets the time step and costs 1.9
+       times the bare run. A decision counts as wrong outside a 40 mV band,
+       the comparator's measured offset (mean plus three standard deviations
+       over five samples, 37.5 mV at ss_cold) plus 2.5 mV for the drift of v2
+       before the strobe. Each count prints its charge balance beside it.
+     - rows decisions_p025, decisions_m050 and testmode_decisions (all 15
+       test-mode runs), with the known-answer cases decisions_known,
+       decisions_swapped and decisions_band; make comparator-offset; make
+       fullscale-p050; the CPU table in doc/measurements.md.
    * - M2
      - The model bench drew every level at both corners from one seed, the
        quietest of 32, and counted noise from bin 3 while its estimate
@@ -327,7 +337,8 @@ and the run that covers it.
      - Every loop bench starts from a stated initial condition: the latch
        holding a zero and both integrators' summing nodes and outputs at VCM
        (benches/start.spice). The powerup bench starts from a supply ramp.
-     - START_COVER
+     - benches/start.spice in the modulator, fullscale and testmode benches;
+       row powerup_settle.
    * - M7
      - Comments disagreed with values (CFB2, the first OTA's tail slew), and
        the kit's buf_2 pin driver has no junction areas.
