@@ -338,7 +338,9 @@ and the run that covers it.
        holding a zero and both integrators' summing nodes and outputs at VCM
        (benches/start.spice). The powerup bench starts from a supply ramp.
      - benches/start.spice in the modulator, fullscale and testmode benches;
-       row powerup_settle.
+       row powerup_settle; make merge-check, in which Magic's netlist and the
+       merged one, started alike, gave the same 41 bits at tt, ss_cold and
+       ff_hot.
    * - M7
      - Comments disagreed with values (CFB2, the first OTA's tail slew), and
        the kit's buf_2 pin driver has no junction areas.
