@@ -83,24 +83,28 @@ on its schematic comes from `signoff sim signoff/kaycapsigma.toml ota1_loop
 | wiring capacitance of the first integrator (integrator1.wiring_fF) | | layout | 2,469 fF | | |
 
 The supply power is judged at tt only, and the reference current is reported
-apart from it. The model's SNDR peaks at the top of its sweep (-0.5 dBFS),
-and the stretch rows (84 dB and -86 dBc) are met at both model corners. The
-modulator and full-scale runs use reltol=1e-4, at which every comparator
-decision follows the sign of v2. The TEST runs stay at reltol=1e-3 to keep CI
-within its time, and in them 64 to 150 of the 544 decisions read go the wrong
-way; their densities move by up to three counts against tighter runs
-(doc/measurements.md and signoff/pending). The first integrator's flatness
-is held over 0.38 V a side, and two of those rows hold it at fast-hot and
-1.62 V and with slow transistors at 85 C, two crossings of the
-specification's ranges. The other crossings are in doc/crossings.md. The
-kaycapsigma run ended in SIGNOFF OPEN with only the items in signoff/pending
-open. Of the planted faults, the bias start-up device disconnected, one CFB1
-unit wired into CINT1, and a comb stage that adds were caught (bias_settle,
-LVS, logic_bench). The first OTA's loads drawn at L = 0.5 um were caught by
-its DC gain (39.6 to 39.9 dB against 40), but not by the model's SNDR, which
-fell by about 3 dB and stayed above 76 dB; signoff/pending lists that miss.
-The MOSFET count, the CPU time of every bench, the settled swing and the
-switch on-resistance sweep are in doc/measurements.md.
+apart from it. The model's SNDR is taken from the mean noise power of 16
+seeds at each level, and peaks at the top of its sweep (-0.5 dBFS); the
+stretch rows (84 dB and -86 dBc) are met at both model corners. Every loop
+bench (modulator, fullscale, testmode) runs at reltol=1e-3 with a comb of
+breakpoints over the comparator's strobe, which only sets the time step, and
+starts from a stated initial condition. A decision counts as wrong when it
+goes against the sign of v2 outside a 40 mV band, the comparator's measured
+offset spread plus the drift of v2 before the strobe, and none did in any
+loop run. The full-scale run at +0.5 pF runs outside CI (make
+fullscale-p050). The first integrator's flatness is held over 0.38 V a side,
+and two of those rows hold it at fast-hot and 1.62 V and with slow
+transistors at 85 C, two crossings of the specification's ranges. The other
+crossings are in doc/crossings.md. The kaycapsigma run ended in SIGNOFF OPEN
+with only the items in signoff/pending open. Of the planted faults, the bias
+start-up device disconnected, one CFB1 unit wired into CINT1, a comb stage
+that adds, and the first OTA's tail drawn with two of its twelve units were
+caught (bias_settle, LVS, logic_bench, and the model's thd at FAULT_THD).
+The first OTA's loads drawn at L = 0.5 um were caught by its DC gain, but
+not by the model's SNDR, which fell by about 3.6 dB and stayed above 76 dB;
+signoff/pending lists that miss. The MOSFET count, the CPU time of every
+bench, the settled swing and the switch on-resistance sweep are in
+doc/measurements.md.
 
 ## Quick start
 

@@ -193,13 +193,24 @@ A tester can read two known densities with no sensor attached.
 | high | 0.25 | 0.23 to 0.27 | 59 to 69 | 15,074 to 17,694 |
 
 A part outside either window fails. Sample BS while CLK is low. The fourth
-word after the settling cycles covers only bits of the new polarity. With
-five mismatch samples at each corner, the simulated densities (extracted,
-the CI run of commit f1d5e42) stayed between 0.7343 and 0.7501 for TPOL low and
-between 0.2461 and 0.2655 for TPOL high. These CI runs keep the loose
-tolerance of doc/measurements.md, under which some comparator decisions go
-the wrong way and a count can move by up to three. The same 15 samples at
-the tighter tolerance read 0.7345 to 0.7501 and 0.2538 to 0.2579.
+word after the settling cycles covers only bits of the new polarity.
+
+With five mismatch samples at each corner, the simulated counts (extracted
+first integrator, CI_RUN) read TEST_LOW_RANGE for TPOL low and TEST_HIGH_RANGE
+for TPOL high. Every comparator decision with v2 outside the 40 mV band of
+the decision count followed the sign of v2 in all 15 runs. A 256-cycle count
+carries up to a count of residue on v1 at each end of its window, so each run
+also prints the density that the input balances over the same cycles, from
+v1 at the window's ends and the bits. That charge balance read
+BALANCE_LOW_RANGE and BALANCE_HIGH_RANGE. It sits 0.0045 to 0.0069 from the
+design values, towards 0.5 on both sides, and this is a bias of the circuit,
+not window noise. Most of it is the first integrator's extracted coupling
+from DP to XP, which lies across CFB1 only (about 0.0042 at ff_hot). About
+0.0035 of that is Magic's count of metal4 over metal3 through the MIM top
+plate, which the silicon does not have. The rest is the first integrator's leak (about 0.0008), its
+charge injection (about 0.0005) and the route's estimated coupling of 1.5 fF
+a side (about 0.0006). Measurements, section "Coupling of DP to XP in the
+first integrator", gives the evidence.
 
 The longer wait after power-up lets the common modes settle. The summing
 nodes of the second integrator start far from VCM, and their common mode is

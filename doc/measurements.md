@@ -484,6 +484,23 @@ beside XP and XN for 50 um at 2 um, with the DAC switches at the first
 integrator's end. A lone wire of the route has 52.9 fF to the substrate,
 within the route's 60 fF to ground.
 
+## Power-up at the crossings
+
+`make crossings` ran the powerup bench at the four crossings (schematic, with
+the first integrator extracted). It read 21, 25 and 38 cycles at
+ss_hot_low_vdd, ff_hot_low_vdd and ss_cold_rc_low, and 64 of its 64 cycles at
+ff_hot_rc_high. The same bench run for 160 cycles (`signoff sim
+crossings/crossings.toml powerup --corner ff_hot_rc_high,ff_hot --at
+cycles=160 -j 2`) shows why. At ff_hot_rc_high all three common modes lie
+within 2 mV of rest by cycle 25, but from cycle 60 the second OTA's
+summing-node common mode, which only the charge on its plates sets, swings
+to -20 mV and then +20 mV with the test-mode bit pattern, and stays within
+5 mV of rest only after cycle 102. At ff_hot the second integrator's output
+common mode swings by about 5 mV about its rest through the whole run, so the
+160-cycle count reads 44 against 20 in the 64-cycle run. Neither swing
+reaches the differential path to first order, but the count cannot tell such
+a swing from a slow start. signoff/pending lists the crossing.
+
 ## Bit-stream driver
 
 The kit's buf_2 netlist, which drives BS, has no junction areas. A copy with
