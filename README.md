@@ -34,34 +34,41 @@ TEST TPOL  | pair, DAC1|  DP DN  | CFB1, CMFB  |      | CFB2, CMFB  |      | SR 
 ## Results
 
 Every figure below comes from one run of `make check` in a fresh clone by
-`.ci/run` (commit f1d5e42), which ran `signoff run signoff/kaycapsigma.toml`
+`.ci/run` (commit a71d84a), which ran `signoff run signoff/kaycapsigma.toml`
 and `signoff run signoff/integrator1.toml` side by side. In the kaycapsigma
 rows the first integrator is simulated from its extracted layout
-(capacitance only) and every other cell from its schematic; signoff words
-these rows "on the schematic" because the other cells are. The model rows
-come from the real-number model with its parameters simulated from those
-netlists at the same corner. The integrator1 rows come from its own
-configuration, which ended in SIGNOFF PASS. The row of the first OTA's margin
-on its schematic comes from `signoff sim signoff/kaycapsigma.toml ota1_loop
---schematic --corner tt,ss_cold,ff_hot`.
+(capacitance only, its parallel fingers merged by make merged) and every
+other cell from its schematic; signoff words these rows "on the schematic"
+because the other cells are. The model rows come from the real-number model
+with its parameters simulated from those netlists at the same corner. The
+integrator1 rows come from its own configuration, which ended in SIGNOFF OPEN
+because its row integrator1_pm holds on the bias schematic until the bias is
+drawn. The row of the first OTA's margin on its schematic comes from
+`signoff sim signoff/kaycapsigma.toml ota1_loop --schematic --corner
+tt,ss_cold,ff_hot` (commit f1d5e42).
 
 | figure | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| density at +0.25 pF (design 0.675) | 0.645 to 0.705 | extracted | 0.6718 | 0.6565 | 0.6915 |
-| peak SNDR in 1 kHz, 65,536 samples | at least 76 dB | model | | 88.3 dB | 87.0 dB |
+| density at +0.25 pF (design 0.675) | 0.645 to 0.705 | extracted | 0.6719 | 0.6562 | 0.6874 |
+| the same from the charge balance over the same cycles | | extracted | 0.6709 | 0.6558 | 0.6882 |
+| peak SNDR in 1 kHz, 65,536 samples, mean noise of 16 seeds | at least 76 dB | model | | 86.5 dB | 85.5 dB |
+| spread of one record's SNDR at the peak | | model | | 0.49 dB | 0.60 dB |
 | THD at -6 dBFS, 101.6 Hz, noise off | at most -76 dBc | model | | -100.7 dBc | -101.4 dBc |
-| in-band input noise, estimate from .noise and kT/C | | model parameters | 17.6 aF | 16.8 aF | 18.5 aF |
-| model against transistors, density at +0.25 pF (density_error) | at most 0.016 | model and extracted | 0.0001 | 0.0041 | 0.0038 |
+| in-band input noise in the 121 counted bins, estimate from .noise and kT/C | | model parameters | 16.4 aF | 15.6 aF | 17.3 aF |
+| model against transistors, density at +0.25 pF (density_error) | at most 0.016 | model and extracted | 0.0001 | 0.0038 | 0.0079 |
 | leak a cycle, transistors over model (model_leak) | 0.92 to 1.08 | model and extracted | 0.992 | 1.002 | 0.979 |
 | first OTA phase margin, differential | at least 60 deg | extracted | 85.1 deg | 86.4 deg | 84.7 deg |
 | | | schematic | 84.1 deg | 85.8 deg | 83.5 deg |
-| first OTA phase margin in its own fixture (integrator1_pm) | at least 60 deg | extracted | 85.1 deg | 86.4 deg | 84.7 deg |
+| first OTA phase margin in its own fixture (integrator1_pm), bias from its schematic | at least 60 deg | extracted | 85.1 deg | 86.4 deg | 84.7 deg |
 | density at -0.5 pF | 0.12 to 0.18 | extracted | 0.1561 | | |
-| supply power, clocking included | at most 160 uW | extracted | 55.4 uW | 39.5 uW | 81.8 uW |
+| supply power, clocking included | at most 160 uW | extracted | 55.6 uW | 39.4 uW | 82.4 uW |
 | reference current from VREFP | | extracted | 6.4 uA | 6.7 uA | 6.1 uA |
-| TEST, TPOL low, 5 mismatch samples | 0.73 to 0.77 | extracted | 0.7421 to 0.7501 | 0.7384 to 0.7501 | 0.7343 to 0.7460 |
-| TEST, TPOL high, 5 mismatch samples | 0.23 to 0.27 | extracted | 0.2500 to 0.2616 | 0.2461 to 0.2578 | 0.2540 to 0.2655 |
-| decisions against the sign of v2, +0.25 pF and +-0.5 pF | none wrong | extracted | 0, 0 and 0 | 0 | 0 |
+| TEST, TPOL low, 5 mismatch samples | 0.73 to 0.77 | extracted | 0.7423 to 0.7462 | 0.7423 to 0.7460 | 0.7385 to 0.7425 |
+| the same from the charge balance | | extracted | 0.7441 to 0.7451 | 0.7444 to 0.7455 | 0.7436 to 0.7448 |
+| TEST, TPOL high, 5 mismatch samples | 0.23 to 0.27 | extracted | 0.2539 to 0.2579 | 0.2538 to 0.2540 | 0.2538 to 0.2579 |
+| the same from the charge balance | | extracted | 0.2548 to 0.2563 | 0.2545 to 0.2559 | 0.2553 to 0.2569 |
+| decisions against the sign of v2 outside the 40 mV band, +0.25 pF, -0.5 pF and 15 TEST runs | none wrong | extracted | 0, 0 and 0 | 0 and 0 | 0 and 0 |
+| cycles from a 1 us supply ramp to settled common modes, TEST high | at most 48 | extracted | 22 | 26 | 44 |
 | first OTA phase margin, common mode | at least 60 deg | extracted | 91.1 deg | 91.9 deg | 92.2 deg |
 | second OTA phase margin, differential | at least 60 deg | extracted | 84.5 deg | 85.1 deg | 84.5 deg |
 | second OTA phase margin, common mode | at least 60 deg | extracted | 88.7 deg | 89.2 deg | 88.7 deg |
@@ -71,7 +78,7 @@ on its schematic comes from `signoff sim signoff/kaycapsigma.toml ota1_loop
 | first OTA gain flatness over +-0.3 V a side | at most 0.0015 | extracted | 0.00015 | 0.00012 | 0.00029 |
 | first OTA gain flatness over +-0.38 V a side | at most 0.0015 | extracted | 0.00034 | 0.00024 | 0.00078 |
 | the same at 1.62 V, and slow at 85 C | at most 0.0015 | extracted | | 0.00075 (85 C) | 0.00097 (1.62 V) |
-| largest settled v1 a side, -0.5 and +0.5 pF | at most 0.316 V | extracted | 0.138 V, 0.148 V | | |
+| largest settled v1 a side, -0.5 pF | at most 0.316 V | extracted | 0.146 V | | |
 | gap from P1D to P2, and from P2D to P1 | at least 10 ns | | 18.2 ns, 18.2 ns | 25.4 ns, 26.8 ns | 14.3 ns, 13.6 ns |
 | advance of P1 over P1D, and of P2 over P2D | at least 5 ns | | 10.3 ns, 10.8 ns | 14.6 ns, 16.5 ns | 7.7 ns, 7.7 ns |
 | time left in the comparator's window | at least 2 ns | | 14.7 ns | 21.4 ns | 10.8 ns |
@@ -99,7 +106,8 @@ crossings are in doc/crossings.md. The kaycapsigma run ended in SIGNOFF OPEN
 with only the items in signoff/pending open. Of the planted faults, the bias
 start-up device disconnected, one CFB1 unit wired into CINT1, a comb stage
 that adds, and the first OTA's tail drawn with two of its twelve units were
-caught (bias_settle, LVS, logic_bench, and the model's thd at FAULT_THD).
+caught (bias_settle, LVS, logic_bench, and the model's thd at -63.3 and
+-74.8 dBc at ss_cold and ff_hot).
 The first OTA's loads drawn at L = 0.5 um were caught by its DC gain, but
 not by the model's SNDR, which fell by about 3.6 dB and stayed above 76 dB;
 signoff/pending lists that miss. The MOSFET count, the CPU time of every

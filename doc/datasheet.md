@@ -15,7 +15,7 @@ every figure below is raw.
 Each figure names the run that made it and whether it comes from the
 real-number model, from the schematics, or from the extracted layout of the
 first integrator with every other block from its schematic ("extracted"
-below). the CI run of commit f1d5e42 names the CI run in the README.
+below). "The CI run of commit a71d84a" is the run that the README names.
 
 ## Pins
 
@@ -88,14 +88,15 @@ These are the design values. The measured transfer at the corners follows.
 ### Transfer and power on transistors
 
 Extracted, 256 counted cycles after 32 settling cycles, from
-`signoff run signoff/kaycapsigma.toml` in the CI run of commit f1d5e42.
+`signoff run signoff/kaycapsigma.toml` in the CI run of commit a71d84a.
 
 | parameter | condition | ss_cold | tt | ff_hot | unit |
 |---|---|---|---|---|---|
-| ones-density | dC = +0.25 pF | 0.6565 | 0.6718 | 0.6915 | |
+| ones-density | dC = +0.25 pF | 0.6562 | 0.6719 | 0.6874 | |
+| charge balance over the same cycles | dC = +0.25 pF | 0.6558 | 0.6709 | 0.6882 | |
 | ones-density | dC = -0.5 pF | | 0.1561 | | |
-| supply power | clocking included | 39.5 | 55.4 | 81.8 | uW |
-| VREFP current | | 6.71 | 6.43 | 6.13 | uA |
+| supply power | clocking included | 39.4 | 55.6 | 82.4 | uW |
+| VREFP current | | 6.74 | 6.42 | 6.12 | uA |
 | bias start-up | from the end of a 1 us supply ramp | 0.71 | 0.66 | 0.49 | us |
 
 ### Signal band (model)
@@ -165,15 +166,15 @@ no overload up to -0.5 dBFS. In the spectrum a full-scale sine reads 0 dBFS
 in its own bin.
 
 The model agrees with the transistors on the +0.25 pF run at every corner:
-the same 288 cycles give densities within 0.0041 of each other (row
+the same 288 cycles give densities within 0.0079 of each other (row
 model_agreement, at most 0.016). The first integrator's leak a cycle,
 measured on the transistors with the input charge held, is 0.979 to
 1.002 of the model's prediction (row model_leak).
 
 ## Power
 
-At tt the modulator draws about 31 uA from VDD, 55.4 uW with its
-clocking, and about 6.43 uA from VREFP. The reference current is reported
+At tt the modulator draws about 31 uA from VDD, 55.6 uW with its
+clocking, and about 6.42 uA from VREFP. The reference current is reported
 apart from the supply power. The decimator's power is not simulated.
 
 ## Test mode
@@ -196,13 +197,13 @@ A part outside either window fails. Sample BS while CLK is low. The fourth
 word after the settling cycles covers only bits of the new polarity.
 
 With five mismatch samples at each corner, the simulated counts (extracted
-first integrator, CI_RUN) read TEST_LOW_RANGE for TPOL low and TEST_HIGH_RANGE
-for TPOL high. Every comparator decision with v2 outside the 40 mV band of
+first integrator, the CI run of commit a71d84a) read 0.7385 to 0.7462 for
+TPOL low and 0.2538 to 0.2579 for TPOL high. Every comparator decision with v2 outside the 40 mV band of
 the decision count followed the sign of v2 in all 15 runs. A 256-cycle count
 carries up to a count of residue on v1 at each end of its window, so each run
 also prints the density that the input balances over the same cycles, from
 v1 at the window's ends and the bits. That charge balance read
-BALANCE_LOW_RANGE and BALANCE_HIGH_RANGE. It sits 0.0045 to 0.0069 from the
+0.7436 to 0.7455 and 0.2545 to 0.2569. It sits 0.0045 to 0.0069 from the
 design values, towards 0.5 on both sides, and this is a bias of the circuit,
 not window noise. Most of it is the first integrator's extracted coupling
 from DP to XP, which lies across CFB1 only (about 0.0042 at ff_hot). About
@@ -221,12 +222,18 @@ modes stay within 5 mV of their resting values after the cycles below.
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cycles to settled common modes (at most 48) | 22 | 36 | 20 |
+| cycles to settled common modes (at most 48) | 22 | 26 | 44 |
 
-These come from `signoff sim signoff/kaycapsigma.toml powerup --corner
-tt,ss_cold,ff_hot` with the first integrator extracted and every other cell
-from its schematic. At ss_cold the common mode swings by up to 30 mV between
-cycles 20 and 35 before it rests, which sets the worst figure.
+These come from the powerup bench in the CI run of commit a71d84a, with the
+first integrator extracted and every other cell from its schematic. The
+start itself is over within about 26 cycles at every corner. At ff_hot the
+second integrator's output common mode keeps swinging by about 5 mV with the
+bit pattern, so the count there reads that swing too. At one crossing of the
+specification's ranges (fast transistors, high resistors and capacitors,
+1.98 V, 85 C) the second OTA's summing-node common mode swings by up to
+20 mV from cycle 60 on, and the count reads all 64 cycles of the run
+(Measurements, section "Power-up at the crossings"). Neither swing moves the
+differential signal to first order.
 
 ## Layout
 

@@ -586,66 +586,53 @@ was running 7 to 9 jobs on 8 cores.
 
 ## CI
 
-`env HOME= CI=true bash .ci/run` in a fresh clone of commit 3b761e9, a
-sibling of the shared folder, exited 0 after 1,768 s (29.5 minutes) of wall
-time on 8 cores, with 11,138 CPU seconds of user time (186 CPU minutes), as
-`/usr/bin/time` read it. Its figures equal those of the run of commit
-f1d5e42 (1,780 s, 171 CPU minutes, with kaycapsigma on 7 cores and two more
-ngspice runs on the machine for its first 8 minutes), which the README and
-the datasheet quote. The two configurations run side by side, kaycapsigma on
-8 cores and integrator1 on one. On a machine with 2 cores the same work would
-take about 95 minutes.
+`env HOME= CI=true /usr/bin/time -v bash .ci/run` in a fresh clone of commit
+a71d84a, a sibling of the shared folder, exited 0 after 1,554 s (25.9
+minutes) of wall time on an otherwise idle machine with 8 cores, with
+10,380 CPU seconds of user time (173 CPU minutes) and 84 s of system time.
+The README and the datasheet quote this run. kaycapsigma ended in SIGNOFF
+OPEN with its 36 rows met and only the listed short-load fault open, and
+integrator1 in SIGNOFF OPEN with only its row integrator1_pm open, which
+holds on the bias schematic. The two configurations run side by side,
+kaycapsigma on 8 cores and integrator1 on one. On a machine with 2 cores the
+same work would take about 90 minutes.
 
 The table below is the output of `python3 scripts/cpu_table.py
 build/signoff/kaycapsigma build/signoff/integrator1` in that clone after the
-run, with the command benches, the agreement step and the flow added from
-their logs (from the start of each command to the last write of its log).
-Each ngspice run is timed from the start of its process to the last write of
-its log, one thread a run, and parameters.py runs two decks at a time.
+run, with the command benches, the agreement step and the model faults added
+from the times of their run folders (from the folder's creation to its last
+write). Each ngspice run is timed from the start of its process to the last
+write of its log, one thread a run, and parameters.py runs two decks at a
+time.
 
 | configuration | bench or fault | runs | corners and settings | seconds a run | seconds in all |
 |---|---|---|---|---|---|
-| kaycapsigma | modulator | 3 | tt, ss_cold, ff_hot, reltol=1e-4 | 594 | 1,781 |
-| kaycapsigma | modulator's agreement step (parameters and model) | 3 | after each modulator run (user CPU, measured at tt) | 34 | about 100 |
-| kaycapsigma | fullscale | 2 | tt at -0.5 and +0.5 pF, reltol=1e-4 | 589 | 1,178 |
-| kaycapsigma | testmode | 15 | 5 mismatch samples at each corner, 576 cycles a run, reltol=1e-3 | 449 | 6,734 |
-| kaycapsigma | model | 3 | tt, ss_cold, ff_hot: parameters, leak run, 129 records (user CPU) | 68 | 205 |
-| kaycapsigma | ota1_loop | 3 | tt, ss_cold, ff_hot | 3 | 8 |
-| kaycapsigma | ota2_loop | 3 | tt, ss_cold, ff_hot | 3 | 8 |
-| kaycapsigma | ota1_dc | 8 | each corner over 0.3 and 0.38 V, ff_hot at 1.62 V, ss_cold at 85 C | 28 | 227 |
+| kaycapsigma | modulator | 3 | tt, ss_cold, ff_hot, 288 cycles, comb | 309 | 926 |
+| kaycapsigma | modulator's agreement step (parameters and model) | 3 | after each modulator run | about 27 | about 80 |
+| kaycapsigma | fullscale | 1 | tt at -0.5 pF, 288 cycles, comb | 314 | 314 |
+| kaycapsigma | testmode | 15 | 5 mismatch samples at each corner, 576 cycles a run, comb | 539 | 8,078 |
+| kaycapsigma | model | 3 | tt, ss_cold, ff_hot: parameters, leak run, 129 records | 49 | 147 |
+| kaycapsigma | powerup | 3 | tt, ss_cold, ff_hot, 64 cycles after a 1 us ramp | 31 | 93 |
+| kaycapsigma | ota1_loop | 3 | tt, ss_cold, ff_hot | 2 | 5 |
+| kaycapsigma | ota2_loop | 3 | tt, ss_cold, ff_hot | 2 | 5 |
+| kaycapsigma | ota1_dc | 8 | each corner over 0.3 and 0.38 V, ff_hot at 1.62 V, ss_cold at 85 C | 5 | 41 |
 | kaycapsigma | bias_startup | 6 | each corner at ramps of 1 and 100 us | 1 | 3 |
-| kaycapsigma | powerup | 3 | tt, ss_cold, ff_hot, 64 cycles after a 1 us ramp, reltol=1e-3 | 38 | 115 |
-| kaycapsigma | clockgen | 3 | tt, ss_cold, ff_hot | 11 | 34 |
-| kaycapsigma | comparator | 3 | tt, ss_cold, ff_hot | 32 | 95 |
-| kaycapsigma | logic | 1 | no corner, Icarus | 4 | 4 |
-| kaycapsigma | flow | 1 | no corner, OpenROAD on 2 cores (wall time) | 277 | 277 |
-| kaycapsigma | fault bias_startup_open | 6 | reruns bias_settle at each corner and ramp | 1 | 6 |
-| kaycapsigma | fault ota1_short_load_gain | 3 | reruns ota1_dc_gain at each corner | 37 | 111 |
-| kaycapsigma | fault ota1_short_load_sndr | 2 | reruns the model bench at ss_cold and ff_hot (user CPU) | 67 | 135 |
-| kaycapsigma | fault ota1_small_tail_thd | 2 | reruns the model bench at ss_cold and ff_hot (user CPU) | 75 | 150 |
-| kaycapsigma | fault comb_sign | 1 | reruns the logic bench | 4 | 4 |
-| integrator1 | integrator1_loop | 3 | tt, ss_cold, ff_hot | 15 | 45 |
+| kaycapsigma | clockgen | 3 | tt, ss_cold, ff_hot | 8 | 25 |
+| kaycapsigma | comparator | 3 | tt, ss_cold, ff_hot | 24 | 71 |
+| kaycapsigma | logic | 1 | no corner, Icarus | 6 | 6 |
+| kaycapsigma | flow | 1 | no corner, OpenROAD on 2 cores (wall time) | 223 | 223 |
+| kaycapsigma | fault bias_startup_open | 6 | reruns bias_settle at each corner and ramp | 1 | 7 |
+| kaycapsigma | fault ota1_short_load_gain | 3 | reruns ota1_dc_gain at each corner | 15 | 46 |
+| kaycapsigma | fault ota1_short_load_sndr | 1 | rebuilds, reruns the model bench at ss_cold and ff_hot (wall time) | 106 | 106 |
+| kaycapsigma | fault ota1_small_tail_thd | 1 | rebuilds, reruns the model bench at ss_cold and ff_hot (wall time) | 121 | 121 |
+| kaycapsigma | fault comb_sign | 1 | reruns the logic bench (wall time) | 6 | 6 |
+| integrator1 | integrator1_loop | 3 | tt, ss_cold, ff_hot | 14 | 42 |
 | integrator1 | fault swapped_unit | | rebuilds the layout and reruns LVS, no simulation | | |
 
-A test-mode run took 449 s here against 280 s in the CI run of commit
-ab80f77, because eight runs shared eight cores with the flow and the
-parameter runs, and the runs now save v2 for the decision count. The
-test-mode runs are three fifths of the whole, and the modulator and
-full-scale runs at reltol=1e-4 a quarter. signoff dispatches the runs in the
-order of the rows, the locked rows first, so the full-scale run at +0.5 pF,
-which only a row of the project's own configuration asks for, starts after
-about 1,100 s and ends the spec check. That puts the wall time within a
-minute of the 30-minute budget, with no room for another long run. The
-full-scale run at +0.5 pF has since left CI for `make fullscale-p050`.
-
-The rows of the model, the agreement step and the two model faults that say
-user CPU were measured after that CI run with `/usr/bin/time -v` around
-`signoff sim` (sections "Model noise over many seeds" and "Planted faults of
-the model rows"). The model bench now runs 129 records a corner and costs
-about 5 s of user CPU more a corner than the one-seed bench beside it. The
-agreement step builds its one 288-cycle record with Icarus (0.1 s) in place
-of two Verilator builds (about 10 s of user CPU each). Its parameter runs
-took 33.1 s of ngspice CPU after `signoff sim signoff/kaycapsigma.toml
-modulator --corner tt`, which printed density_model = 0.671875 and
-density_error = 0.004024, and Verilator gave the same 256 counted bits from
-the same parameters.
+The loop runs are 9,318 s of the 10,380, nine tenths of CI's user time. A
+test-mode run took 493 to 592 s with eight runs side by side, against 530 to
+601 s with four side by side on a machine that was running other jobs (CPU
+of the loop runs, above). The spec check took 1,389 s of the run, the fault
+check 121 s. The full-scale run at +0.5 pF has left CI for `make
+fullscale-p050`, so the last test-mode runs now end the spec check, and the
+run keeps about 4 minutes and 27 CPU minutes in hand.
