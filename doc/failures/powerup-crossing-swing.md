@@ -12,8 +12,9 @@ on the bit pattern. From cycle 60 on, the test-mode pattern swung that
 common mode to -20 mV and then +20 mV, and it stayed within 5 mV of rest only
 after cycle 102 (a 160-cycle run). At ff_hot the second integrator's output
 common mode swings by about 5 mV in the same way, so the count there reads
-44 in the CI run and 20 in a run before the route's DP to XP estimate was
-added. The count cannot tell such a swing from a slow start.
+44 in the CI run of commit a71d84a and 20 in an earlier run on Magic's own
+netlist of the first integrator without the route's DP to XP estimate. The
+count cannot tell such a swing from a slow start.
 
 ## Fix
 None yet. The crossing is listed in signoff/pending with its figures. A
