@@ -165,6 +165,13 @@ parts, or compare the bit-stream driver with and without junction areas:
     make coupling
     make bs-driver
 
+Run the full-scale bench at +0.5 pF with its swing and decision rows, or
+measure the comparator's offset over five mismatch samples at each corner,
+which sets the band of the loop benches' decision count (both outside CI):
+
+    make fullscale-p050
+    make comparator-offset
+
 Run each block's shortest bench and the modulator at the crossings of the
 specification's ranges (slow and fast transistors against the other end of
 the passives, supply or temperature), outside CI, and write doc/crossings.md
@@ -204,5 +211,7 @@ from the run:
 | scripts/cpu_table.py | the CPU table of a sign-off run, for doc/measurements.md |
 | scripts/merge_fingers.py | writes the merged netlist of the extracted first integrator (build/merged), one instance for each group of parallel fingers |
 | merge/, scripts/merge_check.py | the configuration and script of make merge-check |
+| fullscale/, offset/ | the configurations of make fullscale-p050 and make comparator-offset |
+| scripts/strobe_decisions.py | checks each decision of a saved loop run against v2 at P1's rise |
 | scripts/dp_xp_coupling.py | make coupling: extracts copies of the first integrator's layout to split its DP to XP coupling |
 | doc/ | datasheet, the model and decimator guides, design review, measurements, crossings, the layout picture and the model's plots with their scripts, and the notes on design failures |
