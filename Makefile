@@ -131,7 +131,7 @@ bs-driver:
 coupling: layout
 	$(PYTHON_EXE) scripts/dp_xp_coupling.py --gds $(LAYOUT) --out build/coupling
 
-# Run each block's shortest bench and the modulator at the crossings of the
+# Run each block's shortest bench and the loop benches at the crossings of the
 # specification's ranges, outside CI, and write doc/crossings.md from the run
 CROSSING_CORNERS := ss_hot_low_vdd,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high
 CROSSING_BENCHES := modulator fullscale testmode powerup bias_startup clockgen comparator switch_ron ota1_dc ota1_loop ota2_loop

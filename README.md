@@ -172,7 +172,7 @@ which sets the band of the loop benches' decision count (both outside CI):
     make fullscale-p050
     make comparator-offset
 
-Run each block's shortest bench and the modulator at the crossings of the
+Run each block's shortest bench and the loop benches at the crossings of the
 specification's ranges (slow and fast transistors against the other end of
 the passives, supply or temperature), outside CI, and write doc/crossings.md
 from the run:
