@@ -14,26 +14,22 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "
 LAYERS = {"m3": (70, 20), "m4": (71, 20), "capm": (89, 44)}
 PAIRS = [("XP", "DP"), ("XN", "DN")]
 
-NETS_SCRIPT = """drc off
+# Read the layout and flatten it, the start of every script on the drawn cell
+FLAT_START = """drc off
 gds read {gds}
 load integrator1
 select top cell
 flatten flat
 load flat
 units microns
-{selects}
+"""
+
+NETS_SCRIPT = FLAT_START + """{selects}
 {writes}
 quit -noprompt
 """
 
-EXTRACT_SCRIPT = """drc off
-gds read {gds}
-load integrator1
-select top cell
-flatten flat
-load flat
-units microns
-{erase}
+EXTRACT_SCRIPT = FLAT_START + """{erase}
 extract do local
 extract no resistance
 extract all
