@@ -57,17 +57,17 @@ $(MERGED): $(LAYOUT) build/xschem/integrator1.spice scripts/merge_fingers.py
 # Run the modulator for 40 cycles on Magic's extraction and on the merged
 # netlist at each corner, and compare their bits and integrator outputs
 merge-check: netlist layout
-	signoff sim merge/check.toml merge_check --corner tt,ss_cold,ff_hot -j 3
+	signoff sim characterization/merge_check.toml merge_check --corner tt,ss_cold,ff_hot -j 3
 
 # Run the modulator at +0.5 pF at the typical corner, with its swing and
 # decision rows, outside CI
 fullscale-p050: netlist layout merged
-	signoff sim fullscale/p050.toml fullscale_p050 --corner tt
+	signoff sim characterization/fullscale_p050.toml fullscale_p050 --corner tt
 
 # Measure the comparator's offset over five mismatch samples at each corner,
 # which sets the decision band of the loop benches
 comparator-offset: netlist
-	signoff sim offset/comparator.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 5 -j 4
+	signoff sim characterization/comparator_offset.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 5 -j 4
 
 # Render the layout picture of the datasheet
 picture: doc/integrator1_layout.png
@@ -125,7 +125,7 @@ switch-sweep: netlist
 
 # Compare the bit-stream driver with and without junction areas
 bs-driver:
-	signoff sim crossings/crossings.toml bs_driver --corner tt,ss_cold,ff_hot -j 2
+	signoff sim characterization/crossings.toml bs_driver --corner tt,ss_cold,ff_hot -j 2
 
 # Measure the first integrator's extracted DP to XP coupling and its parts
 coupling: layout
@@ -135,11 +135,11 @@ coupling: layout
 # specification's ranges, outside CI, and write doc/crossings.md from the run
 CROSSING_CORNERS := ss_hot_low_vdd,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high
 CROSSING_BENCHES := modulator fullscale testmode powerup bias_startup clockgen comparator switch_ron ota1_dc ota1_loop ota2_loop
-CROSSING_RUN := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS)
+CROSSING_RUN := signoff sim characterization/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS)
 crossings: netlist layout merged
 	$(CROSSING_RUN) --out build/signoff/crossings > build/crossings.log 2>&1; echo $$? > build/crossings.status
 	cat build/crossings.log
-	python3 crossings/report.py --command "$(CROSSING_RUN)" --status $$(cat build/crossings.status) \
+	python3 scripts/crossings_report.py --command "$(CROSSING_RUN)" --status $$(cat build/crossings.status) \
 	  --out build/signoff/crossings --log build/crossings.log > build/crossings.md
 	mv build/crossings.md doc/crossings.md
 	@exit $$(cat build/crossings.status)

@@ -206,12 +206,12 @@ from the run:
 | benches/ | ngspice decks, one a sign-off bench, with the shared measurements in benches/measure |
 | signoff/ | the configurations of the modulator and of the drawn first integrator, the copies of the locked limits and the pending list |
 | tests/ | measurement tests with known answers, listed misses, the model's checks, the decimator's testbench and reset test (tests/logic), and the planted faults |
-| crossings/ | the configuration of the crossing corners and the script that writes doc/crossings.md |
+| characterization/ | the configurations that only make targets run: the crossings (make crossings), the +0.5 pF full-scale run (make fullscale-p050), the merge check (make merge-check) and the comparator offset (make comparator-offset) |
 | scripts/setup.sh | the tool set-up that make and CI share |
 | scripts/cpu_table.py | the CPU table of a sign-off run, for doc/measurements.md |
 | scripts/merge_fingers.py | writes the merged netlist of the extracted first integrator (build/merged), one instance for each group of parallel fingers |
-| merge/, scripts/merge_check.py | the configuration and script of make merge-check |
-| fullscale/, offset/ | the configurations of make fullscale-p050 and make comparator-offset |
+| scripts/merge_check.py | the script of make merge-check |
+| scripts/crossings_report.py | writes doc/crossings.md from the run of make crossings |
 | scripts/strobe_decisions.py | checks each decision of a saved loop run against v2 at P1's rise |
 | scripts/dp_xp_coupling.py | make coupling: extracts copies of the first integrator's layout to split its DP to XP coupling |
 | doc/ | datasheet, the model and decimator guides, design review, measurements, crossings, the layout picture and the model's plots with their scripts, and the notes on design failures |
