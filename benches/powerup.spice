@@ -1,9 +1,12 @@
 kaycapsigma power-up in test mode
 .include ../spice/modulator.spice
-.param dcap=0 tramp=1u cycles=64
+.param dcap=0 tramp=1u wait=64 count=256 cycles={wait+count}
 .csparam tramp={tramp}
 .csparam fclk={fclk}
 .csparam vcm_level={vcm}
+.csparam supply_level={vdd}
+.csparam wait_cycles={wait}
+.csparam count={count}
 .csparam cycles={cycles}
 
 * Ramp the supply, the references and VCM together
@@ -44,10 +47,16 @@ rtpol tpol_source tpol 1k
 
 xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
 
+* Time-step comb of the loop benches
+.include step_comb.spice
+
+* Run the ramp, the procedure's wait and the tester's first count in one
+* transient. A comb placed from the run's own clock edges runs its short
+* transient ahead of this one.
 .control
-* Run the ramp and the counted cycles
-echo "powerup: ramp and $&cycles cycles"
+echo "powerup: ramp, $&wait_cycles cycles of wait and $&count counted"
 save v(xchip.v1p) v(xchip.v1n) v(xchip.v2p) v(xchip.v2n) v(xchip.xcore.xint2.sp) v(xchip.xcore.xint2.sn)
++ v(bs) v(xchip.lg1) v(xchip.lg2)
 let tstop = (cycles + 1) / fclk + 10e-9
 tran 1n $&tstop 0 20n
 
@@ -57,14 +66,42 @@ let sum2 = (v(xchip.xcore.xint2.sp) + v(xchip.xcore.xint2.sn)) / 2 - vcm_level
 let out1 = (v(xchip.v1p) + v(xchip.v1n)) / 2 - vcm_level
 let out2 = (v(xchip.v2p) + v(xchip.v2n)) / 2 - vcm_level
 
-* Count against the resting values of the last 16 cycles, 5 mV each way
-* The bands follow each common mode's own resting value, because the second
-* integrator's outputs rest about 14 mV under VCM at ff_hot. The 5 mV is twice
-* the cycle-to-cycle ripple of the resting values, so the count reads the
-* approach and not the ripple.
-let rest_cycles = 16
-let band = 5e-3
+* Count against each steady envelope, widened by 2 mV
+* The envelopes hold the bit pattern's own swing. The 2 mV keeps a pattern
+* state that the last third did not reach from counting as a start.
+let margin = 2e-3
 .include measure/powerup.spice
+
+* Report the summing nodes' lowest and highest common mode once clocked
+* The clock first rises one cycle after the start.
+let from_time = 1 / fclk
+let sum2_lowest = 10
+let sum2_highest = 10
+meas tran sum2_lowest min sum2 from=$&from_time
+meas tran sum2_highest max sum2 from=$&from_time
+if sum2_lowest = 10 or sum2_highest = 10
+  echo "Error: the summing nodes' excursion could not be read"
+else
+  let sum2_lowest_v = sum2_lowest + vcm_level
+  let sum2_highest_v = sum2_highest + vcm_level
+  print sum2_lowest_v sum2_highest_v
+end
+
+* Report the load gates at the end of the last phase 2, which the loop
+* benches' start takes
+let at_time = (cycles + 1) / fclk - 5e-9
+let lg1_rest_v = 10
+let lg2_rest_v = 10
+meas tran lg1_rest_v find v(xchip.lg1) at=$&at_time
+meas tran lg2_rest_v find v(xchip.lg2) at=$&at_time
+if lg1_rest_v = 10 or lg2_rest_v = 10
+  echo "Error: the load gates could not be read"
+else
+  print lg1_rest_v lg2_rest_v
+end
+
+* Count the tester's first 256 cycles after the procedure's wait
+.include measure/first_count.spice
 .endc
 
 .end
