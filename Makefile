@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist layout merged merge-check fullscale-p050 comparator-offset picture plots run test check signoff switch-sweep bs-driver coupling crossings clean
+.PHONY: all setup netlist layout merged merge-check fullscale-p050 comparator-offset ota2-input picture plots run test check signoff switch-sweep bs-driver coupling crossings clean
 
 all: netlist layout merged
 
@@ -68,6 +68,10 @@ fullscale-p050: netlist layout merged
 # which sets the decision band of the loop benches
 comparator-offset: netlist
 	signoff sim offset/comparator.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 5 -j 4
+
+# Sweep the second OTA's input common mode at each corner
+ota2-input: netlist
+	signoff sim characterization/ota2_input.toml ota2_input --corner tt,ss_cold,ff_hot -j 3
 
 # Render the layout picture of the datasheet
 picture: doc/integrator1_layout.png
