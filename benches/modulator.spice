@@ -13,7 +13,7 @@ rtpol tpol_source tpol 1k
 xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
 
 .save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source) v(xchip.v1p) v(xchip.v1n) v(decision_gate) v(decision_held)
-+ v(xchip.v2p) v(xchip.v2n) v(decision_drift) v(xchip.xcore.p1)
++ v(xchip.v2p) v(xchip.v2n) v(decision_drift) v(xchip.xcore.p1) v(xchip.lg1) v(xchip.lg2)
 * Determinate start and time-step comb
 .include start.spice
 .include step_comb.spice
@@ -21,3 +21,4 @@ xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
 .tran 1n {(settle+count)/fclk+10n} 0 20n
 .include measure/density.spice
 .include measure/decisions.spice
+.include measure/first_last.spice

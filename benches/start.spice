@@ -8,3 +8,15 @@
 .ic v(xchip.xcore.xcomp.q)=0 v(xchip.xcore.xcomp.qb)={vdd}
 .ic v(xchip.xcore.xint1.sp)={vcm} v(xchip.xcore.xint1.sn)={vcm} v(xchip.v1p)={vcm} v(xchip.v1n)={vcm}
 .ic v(xchip.xcore.xint2.sp)={vcm} v(xchip.xcore.xint2.sn)={vcm} v(xchip.v2p)={vcm} v(xchip.v2n)={vcm}
+
+* Start the common-mode feedback's storage nodes near rest
+* The load gates (LG1, LG2) and the plates that phase 2 joins to them (CSB)
+* float in the operating point and leakage leaves them near 0.90 V at tt. They
+* rest 1.18, 1.24 and 1.11 V below VDD at tt, ss_cold and ff_hot (the powerup
+* bench's last cycle), so VDD - 1.18 V starts them within 0.07 V of rest at
+* every corner. The sensing plates (CSAP, CSAN) start at VCM, where the
+* outputs rest.
+.ic v(xchip.lg1)={vdd-1.18} v(xchip.xcore.xint1.csb)={vdd-1.18}
+.ic v(xchip.xcore.xint1.csap)={vcm} v(xchip.xcore.xint1.csan)={vcm}
+.ic v(xchip.lg2)={vdd-1.18} v(xchip.xcore.xint2.csb)={vdd-1.18}
+.ic v(xchip.xcore.xint2.csap)={vcm} v(xchip.xcore.xint2.csan)={vcm}
