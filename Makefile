@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist layout merged merge-check fullscale-p050 comparator-offset ota2-input picture plots run test check signoff switch-sweep bs-driver coupling crossings clean
+.PHONY: all setup netlist layout merged merge-check fullscale-p050 comparator-offset overload ota2-input picture plots run test check signoff switch-sweep bs-driver coupling crossings clean
 
 all: netlist layout merged
 
@@ -68,6 +68,15 @@ fullscale-p050: netlist layout merged
 # which sets the decision band of the loop benches
 comparator-offset: netlist
 	signoff sim offset/comparator.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 5 -j 4
+
+# Press the sensor to +-0.6 pF for 64 cycles and release it to +-0.25 pF, on
+# the transistors at the typical corner and on the model at three corners,
+# and print the recoveries side by side
+OVERLOAD_RUNS := build/signoff/overload
+overload: netlist layout merged
+	signoff sim characterization/overload.toml overload --corner tt --at side=1,-1 -j 2 --out $(OVERLOAD_RUNS)/transistors
+	signoff sim characterization/overload.toml overload_model --corner tt,ss_cold,ff_hot -j 3 --out $(OVERLOAD_RUNS)/model
+	python3 characterization/overload_table.py $(OVERLOAD_RUNS)/transistors/spec $(OVERLOAD_RUNS)/model/spec
 
 # Sweep the second OTA's input common mode at each corner
 ota2-input: netlist

@@ -10,8 +10,8 @@ module modulator_run;
   logic test;
   logic tpol;
   logic bitstream;
-  real amplitude, frequency, offset, fclk, largest_v1, largest_v2;
-  int settle, samples, file, ones;
+  real amplitude, frequency, offset, step_offset, fclk, largest_v1, largest_v2;
+  int settle, samples, step_cycle, file, ones;
   string bits;
 
   modulator_model model (.clk(clk), .dcap(dcap), .test(test), .tpol(tpol), .bitstream(bitstream));
@@ -24,6 +24,8 @@ module modulator_run;
     amplitude = optional("amplitude", 0.0);
     frequency = optional("frequency", 0.0);
     offset = optional("offset", 0.0);
+    step_cycle = int'(optional("step_cycle", -1.0));
+    step_offset = optional("step_offset", 0.0);
     fclk = required("fclk");
     settle = required_count("settle");
     samples = required_count("samples");
@@ -44,7 +46,9 @@ module modulator_run;
       #1 clk = 1'b1;
 
       // Change dcap with the rising edge, because the model takes it in phase 2
-      dcap = offset + amplitude * $sin(2.0 * PI * frequency * n / fclk);
+      // A step moves the input to step_offset from cycle step_cycle on.
+      dcap = ((step_cycle >= 0 && n >= step_cycle) ? step_offset : offset)
+             + amplitude * $sin(2.0 * PI * frequency * n / fclk);
       #1 clk = 1'b0;
       if (n >= settle) begin
         $fwrite(file, "%0d", bitstream);

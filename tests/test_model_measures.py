@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from inband import noise_estimate  # noqa: E402
 import spectrum  # noqa: E402
-from measures import density_error, leak_per_cycle  # noqa: E402
+from measures import density_error, leak_per_cycle, recovery  # noqa: E402
 
 FS = 512e3
 SAMPLES = 65536
@@ -167,6 +167,22 @@ def check_leak():
             report("leak_per_cycle", True, f"refused {v0}, {values} ({error})")
 
 
+def check_recovery():
+    # Check the pattern of tests/cases/recovery_known.spice, which recovers in 36 cycles
+    bits = [1 if k < 104 or (k - 104) % 4 != 3 else 0 for k in range(288)]
+    got = recovery(bits, 64, 32, 160)
+    report("recovery", got == (1.0, 0.75, 36), f"ones to cycle 103, then 1110: {got} (expected (1.0, 0.75, 36))")
+
+    # Check that a record still overloaded near its end, or too short, is refused
+    late = [1 if k < 150 or (k - 150) % 4 != 3 else 0 for k in range(288)]
+    for name, bad in [("ones to cycle 149", (late, 64, 32, 160)), ("100 bits", (bits[:100], 64, 32, 160))]:
+        try:
+            recovery(*bad)
+            report("recovery", False, f"accepted {name}")
+        except ValueError as error:
+            report("recovery", True, f"refused {name} ({error})")
+
+
 def main():
     check_records()
     check_average()
@@ -174,6 +190,7 @@ def main():
     check_bad_records()
     check_density_error()
     check_leak()
+    check_recovery()
     failed = results.count("FAIL")
     print(f"{results.count('pass')} passed, {failed} failed")
     return 1 if failed else 0

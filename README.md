@@ -172,6 +172,13 @@ which sets the band of the loop benches' decision count (both outside CI):
     make fullscale-p050
     make comparator-offset
 
+Press the sensor to +-0.6 pF for 64 cycles and release it to +-0.25 pF, on
+the transistors at tt and on the model at three corners, or sweep the second
+OTA's input common mode at every corner (both outside CI):
+
+    make overload
+    make ota2-input
+
 Run each block's shortest bench and the loop benches at the crossings of the
 specification's ranges (slow and fast transistors against the other end of
 the passives, supply or temperature), outside CI, and write doc/crossings.md
@@ -212,6 +219,7 @@ from the run:
 | scripts/merge_fingers.py | writes the merged netlist of the extracted first integrator (build/merged), one instance for each group of parallel fingers |
 | merge/, scripts/merge_check.py | the configuration and script of make merge-check |
 | fullscale/, offset/ | the configurations of make fullscale-p050 and make comparator-offset |
+| characterization/ | the configurations of make overload and make ota2-input, and the overload table's script |
 | scripts/strobe_decisions.py | checks each decision of a saved loop run against v2 at P1's rise |
 | scripts/dp_xp_coupling.py | make coupling: extracts copies of the first integrator's layout to split its DP to XP coupling |
 | doc/ | datasheet, the model and decimator guides, design review, measurements, crossings, the layout picture and the model's plots with their scripts, and the notes on design failures |
