@@ -99,6 +99,26 @@ Extracted, 256 counted cycles after 32 settling cycles, from
 | VREFP current | | 6.74 | 6.42 | 6.12 | uA |
 | bias start-up | from the end of a 1 us supply ramp | 0.71 | 0.66 | 0.49 | us |
 
+### Overload recovery
+
+When the sensor is pressed past full scale and released, the density
+returns at once. Pressed to +-0.6 pF (1.2 times full scale) for 64 cycles
+and released to +-0.25 pF, every 32-cycle window from the release on lies
+within 1.5 counts of the released density's own steady value (the last 128
+of 288 cycles).
+
+| figure | transistors, tt | model, tt | model, ss_cold | model, ff_hot |
+|---|---|---|---|---|
+| cycles to recover, +0.6 to +0.25 pF | 0 | 0 | 0 | 0 |
+| cycles to recover, -0.6 to -0.25 pF | 0 | 0 | 0 | 0 |
+| largest v1 from cycle 32, differential | 0.293 V | 0.286 to 0.304 V | 0.260 to 0.273 V | 0.248 to 0.256 V |
+| largest v2 from cycle 32, differential | 0.274 to 0.282 V | 0.255 to 0.283 V | 0.157 to 0.175 V | 0.789 to 0.989 V |
+
+These come from `make overload` (transistors extracted, model with its
+parameters simulated at each corner). In the model at tt the loop overloads
+from about 0.7 pF, and a press of 0.8 to 1.2 pF takes 21 to 36 cycles to
+recover (Measurements, section "Overload recovery").
+
 ### Signal band (model)
 
 The in-band figures come from the real-number model, described in
@@ -213,27 +233,37 @@ charge injection (about 0.0005) and the route's estimated coupling of 1.5 fF
 a side (about 0.0006). Measurements, section "Coupling of DP to XP in the
 first integrator", gives the evidence.
 
-The longer wait after power-up lets the common modes settle. The summing
-nodes of the second integrator start far from VCM, and their common mode is
-set by charge alone, so it closes only about 30 % of its distance to rest
-each cycle. From the end of a 1 us supply ramp, with TEST high, the second
-integrator's summing-node common mode and both integrators' output common
-modes stay within 5 mV of their resting values after the cycles below.
+The longer wait after power-up lets the common modes settle. The second
+integrator's summing nodes are tied to VCM only through CS2, which is reset
+to VCM in every phase 1 and joined to them in every phase 2, so their common
+mode closes about a third of its distance to rest each cycle, and the bit
+pattern swings it in steady operation too. From the end of a 1 us supply
+ramp, with TEST high and TPOL low, the second integrator's summing-node
+common mode and both integrators' output common modes lie within their
+steady envelopes (each one's range over the last third of a 320-cycle run,
+widened by 2 mV) after the cycles below. The same run waits the procedure's
+64 cycles and counts the next 256, as a tester does right after power-up.
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cycles to settled common modes (at most 48) | 22 | 26 | 44 |
+| cycles to the steady envelopes (at most 48) | 25 | 27 | 21 |
+| first count after the 64-cycle wait (0.73 to 0.77) | 0.7422 | 0.7461 | 0.7461 |
+| summing-node common mode during the start | 0.33 to 1.21 V | 0.36 to 1.24 V | 0.33 to 1.13 V |
+| second OTA's input range | 0.68 to 1.15 V | 0.69 to 1.21 V | 0.68 to 1.10 V |
 
-These come from the powerup bench in the CI run of commit a71d84a, with the
-first integrator extracted and every other cell from its schematic. The
-start itself is over within about 26 cycles at every corner. At ff_hot the
-second integrator's output common mode keeps swinging by about 5 mV with the
-bit pattern, so the count there reads that swing too. At one crossing of the
-specification's ranges (fast transistors, high resistors and capacitors,
-1.98 V, 85 C) the second OTA's summing-node common mode swings by up to
-20 mV from cycle 60 on, and the count reads all 64 cycles of the run
-(Measurements, section "Power-up at the crossings"). Neither swing moves the
-differential signal to first order.
+These come from `signoff sim signoff/kaycapsigma.toml powerup --corner
+tt,ss_cold,ff_hot -j 3` (extracted) and `make ota2-input` (schematic). The
+input range is where the second OTA's differential gain stays at least 0.9 of
+its value at VCM and its tail stays in saturation. The start takes the
+summing nodes about 0.35 V below that range for the first cycle or two, where
+the tail current falls to a few percent, and up to 0.06 V above it within
+one phase near cycle 6. The loop still reaches its envelopes within the
+counts above. At one crossing of the specification's ranges (fast
+transistors, high resistors and capacitors, 1.98 V, 85 C) the earlier count,
+which used a 5 mV band about the mean of the last 16 of 64 cycles, read all
+64 cycles on a steady swing of the summing nodes (Measurements, section
+"Power-up at the crossings"). The crossings have not been rerun with the
+envelope count.
 
 ## Layout
 
