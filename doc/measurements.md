@@ -531,7 +531,7 @@ the extracted first integrator with every other cell from its schematic, by
 The three runs ran side by side with up to three other ngspice jobs on the
 machine, 683 s (11.4 CPU minutes) in all, against 93 s for the 64-cycle
 runs without the comb in the CI run of commit a71d84a. The bench stays in
-CI. The lowest summing-node common mode comes 1 to 1.5 cycles after the
+CI. The lowest summing-node common mode comes within half a cycle of the
 first CLK edge and the highest in cycle 6. Read at the end of phase 2, the
 summing nodes sit at 0.483, 0.475 and 0.492 V after cycle 1, and at every
 later cycle within the second OTA's input range below (from 0.683 V after
