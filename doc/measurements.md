@@ -624,6 +624,26 @@ to rest. The new start moved one bit of the count and left the charge
 balance within 0.0001. The decision-overlap figure of the other branch's
 decision measure was not run here.
 
+The other loop benches were run with the new start too, from the extracted
+first integrator: `signoff sim signoff/kaycapsigma.toml testmode --corner
+tt,ss_cold,ff_hot --samples 2 -j 3` (two mismatch samples a corner, 440 to
+490 s a run) and `signoff sim signoff/kaycapsigma.toml
+fullscale --corner tt` (253 s). The other three test-mode samples
+were not run.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| TEST, TPOL low (row test_high) | 0.7423, 0.7460 | 0.7421, 0.7499 | 0.7421, 0.7423 |
+| its charge balance | 0.7449 to 0.7452 | 0.7450 to 0.7455 | 0.7443 to 0.7446 |
+| TEST, TPOL high (row test_low) | 0.2540, 0.2579 | 0.2540, 0.2577 | 0.2577, 0.2578 |
+| its charge balance | 0.2557 to 0.2563 | 0.2551 to 0.2559 | 0.2560 to 0.2568 |
+| decisions against v2 outside the band (row testmode_decisions) | 0 | 0 | 0 |
+
+The -0.5 pF run read density 0.1563 (row density_m050_tt), charge balance
+0.1583, v1 0.160 V a side (row v1_swing_m050), v2 0.143 V a side and no
+decision against v2 outside the band (row decisions_m050), with a decision
+drift of 1.45 mV. Every row of these runs is met.
+
 ## Overload recovery
 
 `make overload` presses the sensor to +0.6 pF (or -0.6 pF) for 64 cycles
