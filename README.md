@@ -172,6 +172,13 @@ which sets the band of the loop benches' decision count (both outside CI):
     make fullscale-p050
     make comparator-offset
 
+Press the sensor to +-0.6 pF for 64 cycles and release it to +-0.25 pF, on
+the transistors at tt and on the model at three corners, or sweep the second
+OTA's input common mode at every corner (both outside CI):
+
+    make overload
+    make ota2-input
+
 Run each block's shortest bench and the loop benches at the crossings of the
 specification's ranges (slow and fast transistors against the other end of
 the passives, supply or temperature), outside CI, and write doc/crossings.md
@@ -206,12 +213,13 @@ from the run:
 | benches/ | ngspice decks, one a sign-off bench, with the shared measurements in benches/measure |
 | signoff/ | the configurations of the modulator and of the drawn first integrator, the copies of the locked limits and the pending list |
 | tests/ | measurement tests with known answers, listed misses, the model's checks, the decimator's testbench and reset test (tests/logic), and the planted faults |
-| characterization/ | the configurations that only make targets run: the crossings (make crossings), the +0.5 pF full-scale run (make fullscale-p050), the merge check (make merge-check) and the comparator offset (make comparator-offset) |
+| characterization/ | the configurations that only make targets run: the crossings (make crossings), the +0.5 pF full-scale run (make fullscale-p050), the merge check (make merge-check), the comparator offset (make comparator-offset), the overload recovery (make overload) and the second OTA's input range (make ota2-input) |
 | scripts/setup.sh | the tool set-up that make and CI share |
 | scripts/cpu_table.py | the CPU table of a sign-off run, for doc/measurements.md |
 | scripts/merge_fingers.py | writes the merged netlist of the extracted first integrator (build/merged), one instance for each group of parallel fingers |
 | scripts/merge_check.py | the script of make merge-check |
 | scripts/crossings_report.py | writes doc/crossings.md from the run of make crossings |
+| scripts/overload_table.py | prints the transistors' and the model's overload recovery side by side for make overload |
 | scripts/strobe_decisions.py | checks each decision of a saved loop run against v2 at P1's rise |
 | scripts/dp_xp_coupling.py | make coupling: extracts copies of the first integrator's layout to split its DP to XP coupling |
 | doc/ | datasheet, the model and decimator guides, design review, measurements, crossings, the layout picture and the model's plots with their scripts, and the notes on design failures |
