@@ -69,12 +69,12 @@ fullscale-p050: netlist layout merged
 comparator-offset: netlist
 	signoff sim characterization/comparator_offset.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 5 -j 4
 
-# Press the sensor to +-0.6 pF for 64 cycles and release it to +-0.25 pF, on
-# the transistors at the typical corner and on the model at three corners,
-# and print the recoveries side by side
+# Press the sensor to +-0.6 and +-1 pF for 64 cycles and release it to
+# +-0.25 pF, on the transistors at the typical corner and on the model at
+# three corners, and print the recoveries side by side
 OVERLOAD_RUNS := build/signoff/overload
 overload: netlist layout merged
-	signoff sim characterization/overload.toml overload --corner tt --at side=1,-1 -j 2 --out $(OVERLOAD_RUNS)/transistors
+	signoff sim characterization/overload.toml overload --corner tt --at press=0.6p,-0.6p,1p,-1p -j 4 --out $(OVERLOAD_RUNS)/transistors
 	signoff sim characterization/overload.toml overload_model --corner tt,ss_cold,ff_hot -j 3 --out $(OVERLOAD_RUNS)/model
 	python3 scripts/overload_table.py $(OVERLOAD_RUNS)/transistors/spec $(OVERLOAD_RUNS)/model/spec
 

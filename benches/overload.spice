@@ -1,8 +1,8 @@
 kaycapsigma overload recovery
 .include ../spice/modulator.spice
 .include supplies.spice
-.param side=1 over=0.6p after=0.25p step_cycle=64 cycles=288 clocked=1
-.param dcap_over={side*over} dcap={side*after}
+.param press=0.6p step_cycle=64 cycles=288 clocked=1
+.param dcap_over={press} dcap={press > 0 ? 0.25p : -0.25p}
 .csparam fclk={fclk}
 .csparam supply_level={vdd}
 .csparam step_cycle={step_cycle}
@@ -13,10 +13,12 @@ vclock clock_source 0 pulse(0 {clocked*vdd} {1/fclk} 5n 5n {0.5/fclk-5n} {1/fclk
 rclock clock_source clk 100
 
 * Sensor pressed to dcap_over, released to dcap in cycle step_cycle
-* side = 1 presses CP up and CN down, and side = -1 the other way.
-* Each side is its fixed part plus 0.35 pF (the difference of the two
-* inputs) through a switch. On the side whose capacitance falls on release,
-* the switch opens, and on the other it closes. The switches move in the
+* A positive press raises CP and lowers CN and is released to +0.25 pF, and a
+* negative one the other way to -0.25 pF.
+* Each side is its fixed part plus the difference of the pressed and
+* released inputs (press_step) through a switch. On the side whose
+* capacitance falls on release, the switch opens, and on the other it
+* closes. The switches move in the
 * middle of phase 1 of cycle step_cycle, when the sensor charges to its
 * reference through 2 kOhm in a few ns, so that cycle and every later one
 * take the released sensor whole.

@@ -15,9 +15,10 @@ from bench import BenchError, simulate_parameters  # noqa: E402
 from measures import recovery  # noqa: E402
 
 # The stimulus of benches/overload.spice: pressed for 64 cycles, then
-# released, 288 cycles in all, the reference from the last 128, and the
-# largest v1 and v2 after the first 32 cycles and after the step
-OVER = 0.6e-12
+# released to +-0.25 pF, 288 cycles in all, the reference from the last 128,
+# and the largest v1 and v2 after the first 32 cycles and after the step.
+# Each press is named as in make overload's table.
+PRESSES = {"p060": 0.6e-12, "m060": -0.6e-12, "p100": 1.0e-12, "m100": -1.0e-12}
 AFTER = 0.25e-12
 STEP_CYCLE = 64
 CYCLES = 288
@@ -28,13 +29,14 @@ SEED = 1
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def run(build, parameters, side, settle=0, over=OVER):
-    """Run the model pressed and released on one side, and return its bits and largest v1 and v2.
+def run(build, parameters, name, press, settle=0):
+    """Run the model pressed and released, and return its bits and largest v1 and v2.
 
     The harness records the cycles from settle on, and takes the largest v1 and v2 over them.
     """
-    bits_file = build / f"bits_{'positive' if side > 0 else 'negative'}.txt"
-    stimulus = [f"+offset={side * over!r}", f"+step_cycle={STEP_CYCLE}", f"+step_offset={side * AFTER!r}",
+    bits_file = build / f"bits_{name}.txt"
+    release = AFTER if press > 0 else -AFTER
+    stimulus = [f"+offset={press!r}", f"+step_cycle={STEP_CYCLE}", f"+step_offset={release!r}",
                 f"+samples={CYCLES - settle}", f"+settle={settle}", f"+seed={SEED}", "+noise=1",
                 f"+bits={bits_file}"]
     result = simulate.call(simulate.command(build, "record") + simulate.plusargs(simulate.read_parameters(parameters))
@@ -50,7 +52,6 @@ def run(build, parameters, side, settle=0, over=OVER):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--again", help="folder of an earlier run whose parameters and build to take again")
-    parser.add_argument("--over", type=float, default=OVER, help="pressed input (F), each side")
     arguments = parser.parse_args()
     try:
         if arguments.again:
@@ -67,17 +68,17 @@ def main():
             simulate_parameters(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
             build = Path(simulate.build(folder / "build", "icarus", ["record"]))
 
-        # Press and release each side, and read the recovery as on the transistors
+        # Press and release, and read the recovery as on the transistors
         # The same seed gives the same cycles in every record, so the later
         # records only read the largest v1 and v2 over fewer cycles.
         figures = []
-        for side, name in ((1, "positive"), (-1, "negative")):
+        for name, press in PRESSES.items():
             parameters = folder / "parameters.txt"
-            bits, _, _ = run(build, parameters, side, over=arguments.over)
-            _, v1, v2 = run(build, parameters, side, SETTLE, over=arguments.over)
-            _, v1_after, v2_after = run(build, parameters, side, STEP_CYCLE, over=arguments.over)
+            bits, _, _ = run(build, parameters, name, press)
+            _, v1, v2 = run(build, parameters, name, press, SETTLE)
+            _, v1_after, v2_after = run(build, parameters, name, press, STEP_CYCLE)
             overload, reference, cycles = recovery(bits, STEP_CYCLE, WINDOW, REFERENCE_FROM)
-            print(f"overload: {name} side pressed to {arguments.over:.3g} F, {sum(bits)} ones of {CYCLES}: "
+            print(f"overload: pressed to {press:.3g} F, {sum(bits)} ones of {CYCLES}: "
                   f"{''.join(map(str, bits))}", flush=True)
             figures += [(f"overload_density_{name}", overload), (f"reference_density_{name}", reference),
                         (f"recovery_cycles_{name}", cycles), (f"v1_largest_{name}_v", v1),

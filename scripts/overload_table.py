@@ -9,6 +9,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ["overload_density", "reference_density", "recovery_cycles", "v1_largest_v", "v2_largest_v",
            "v1_largest_after_v", "v2_largest_after_v"]
 
+# The presses of make overload, as signoff names their runs and the model
+# bench its figures
+PRESSES = [("0.6p", "p060"), ("-0.6p", "m060"), ("1p", "p100"), ("-1p", "m100")]
+
 
 def figures(log):
     """Read every 'name = number' line of a run log, the last of each name."""
@@ -23,20 +27,20 @@ def main():
     transistors, model = Path(sys.argv[1]), Path(sys.argv[2])
     rows = []
 
-    # Read the transistor runs at tt, one a side
-    for side, name in (("1.0", "positive"), ("-1.0", "negative")):
-        log = transistors / "overload" / f"tt_side_{side}" / "run.log"
+    # Read the transistor runs at tt, one a press
+    for press, name in PRESSES:
+        log = transistors / "overload" / f"tt_press_{press}" / "run.log"
         found = figures(log) if log.is_file() else {}
-        rows.append((f"transistors, tt, {name}", [found.get(figure) for figure in FIGURES]))
+        rows.append((f"transistors, tt, {press}F", [found.get(figure) for figure in FIGURES]))
 
     # Read the model runs at each corner
     for corner in ("tt", "ss_cold", "ff_hot"):
         log = model / "overload_model" / corner / "command.log"
         found = figures(log) if log.is_file() else {}
-        for name in ("positive", "negative"):
+        for press, name in PRESSES:
             keys = [f"{figure}_{name}" if not figure.endswith("_v") else f"{figure[:-2]}_{name}_v"
                     for figure in FIGURES]
-            rows.append((f"model, {corner}, {name}", [found.get(key) for key in keys]))
+            rows.append((f"model, {corner}, {press}F", [found.get(key) for key in keys]))
 
     # Print the table, with a missing figure as a failure
     print("| run | density pressed | reference density | recovery (cycles) | largest v1 (V) | largest v2 (V) "
