@@ -11,13 +11,28 @@ rtpol tpol_source tpol 1k
 
 xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
 
-.save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source) v(settled) v(xchip.v1p) v(xchip.v1n) v(xchip.v2p) v(xchip.v2n)
-+ v(decision_gate) v(decision_held) v(decision_drift) v(xchip.xcore.p1)
-* Determinate start and time-step comb
+* Determinate start, time-step comb and measure sources
 .include start.spice
 .include step_comb.spice
+.include measure/sample.spice
+.include measure/balance.spice
+.include measure/settled_gate.spice
+.include measure/decision_hold.spice
 
-.tran 1n {(settle+count)/fclk+10n} 0 20n
+.control
+* Place the comb on this run's clock edges
+.include place_comb.spice
+
+* Run the counted cycles
+echo "fullscale: $&settle settling and $&count counted cycles"
+save v(bs) v(vdd) v(sample) i(vsupply) i(vrefp_source) v(settled) v(xchip.v1p) v(xchip.v1n) v(xchip.v2p) v(xchip.v2n)
+save v(decision_held) v(decision_drift) v(xchip.xcore.p1)
+let run_stop = (settle + count) / fclk + 10e-9
+tran 1n $&run_stop 0 20n
+
+* Count
 .include measure/density.spice
 .include measure/settled.spice
 .include measure/decisions.spice
+.endc
+.end

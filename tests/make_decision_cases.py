@@ -1,24 +1,13 @@
 #!/usr/bin/env python3
-"""Decision-count cases"""
+"""Decision-overlap cases"""
 
-import re
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 CASES = HERE / "cases"
-MEASURE = HERE.parent / "benches" / "measure" / "decisions.spice"
 FCLK = 512e3
 VDD = 1.8
 VCM = 0.9
-
-
-def band_mv():
-    """Read the decision band from the measure."""
-    text = MEASURE.read_text()
-    found = re.search(r"^\.param decision_band=([0-9.]+)m\b", text, re.M)
-    if not found:
-        raise SystemExit(f"no decision_band in millivolts in {MEASURE}")
-    return float(found.group(1))
 
 
 def staircase(levels, late=None):
@@ -61,50 +50,71 @@ vv2p xchip.v2p 0 {staircase(v2p, late)}
 vv2n {v2n_node} 0 {staircase(v2n)}
 vp1 xchip.xcore.p1 0 0
 rbs bs 0 1meg
-.tran 10n {{decided/fclk+10n}}
+.include ../../benches/measure/decision_hold.spice
+.control
+let run_stop = decided / fclk + 10e-9
+tran 10n $&run_stop
 .include ../../benches/measure/decisions.spice
+.endc
 .end
 """
 
 
 def main():
-    band = band_mv()
-    print(f"make_decision_cases: band {band:g} mV")
+    print("make_decision_cases: writing the decision-overlap cases")
 
-    # Write the known count, the swapped nodes and the missing node
-    known_v2 = [60, 60, 60, -80, 100, -70, 10, -10, 150, -150]
-    known_bits = [1, 1, 1, 1, 1, 0, 0, 1, 0, 0]
+    # Write a clean threshold at +8 mV, the same with v2's nodes swapped, and a missing node
+    clean_v2 = [60, 60, 60, -80, 5, 11, -10, 150, 7, -150]
+    clean_bits = [1, 1, 1, 0, 0, 1, 0, 1, 0, 0]
     listing = ("Ten cycles of v2 and the bit, each held from 2 ns into its cycle. Cycles 2",
-               "to 9 are read. v2 (mV) is +60, -80, +100, -70, +10, -10, +150, -150 and the",
-               "bit is 1, 1, 1, 0, 0, 1, 0, 0, so cycles 3 and 8 disagree, and cycles 6 and",
-               f"7 lie inside the {band:g} mV band and are not counted")
+               "to 9 are read. v2 (mV) is +60, -80, +5, +11, -10, +150, +7, -150 and the",
+               "bit is 1, 0, 0, 1, 0, 1, 0, 0, as a comparator with its threshold at +8 mV",
+               "decides. The highest zero is at +7 mV and the lowest one at +11 mV")
     cases = {
-        "decisions_known": deck("Known-answer count of wrong decisions",
-                                listing[:-1] + (listing[-1] + ": 2 wrong decisions.",),
-                                known_v2, known_bits),
-        "decisions_swapped": deck("Wrong decisions with v2's nodes swapped",
-                                  listing + ("With v2p and v2n swapped, cycles 2, 4, 5 and 9 disagree instead: 4",
-                                             "wrong decisions."),
-                                  known_v2, known_bits, swap=True),
-        "decisions_no_node": deck("Wrong decisions with no v2n node, which must fail",
-                                  listing[:-1] + (listing[-1] + ": 2 wrong decisions.",),
-                                  known_v2, known_bits, v2n_node="v2n_other"),
+        "decisions_known": deck("Known-answer decision overlap of a clean threshold",
+                                listing + ("(overlap -4 mV).",), clean_v2, clean_bits),
+        "decisions_swapped": deck("Decision overlap with v2's nodes swapped",
+                                  listing + ("before the swap. With v2p and v2n swapped, the zeros lie at +80, -5,",
+                                             "+10, -7 and +150 mV and the ones at -60, -11 and -150 mV (overlap +300 mV)."),
+                                  clean_v2, clean_bits, swap=True),
+        "decisions_no_node": deck("Decision overlap with no v2n node, which must fail",
+                                  listing + ("(overlap -4 mV), but v2n is missing.",),
+                                  clean_v2, clean_bits, v2n_node="v2n_other"),
     }
 
-    # Write decisions just inside and just outside the band
-    inside, outside = band - 5, band + 5
-    band_v2 = [100, 100, inside, -inside, outside, -outside, inside, -outside, 100, -100]
-    band_bits = [1, 1, 0, 1, 0, 1, 1, 0, 1, 0]
-    cases["decisions_band"] = deck(
-        "Wrong decisions at the edge of the band",
+    # Write the kept bit of the comb-pitch failure among clean decisions
+    kept_v2 = [100, 100, 60, -80, 20, -13.1, -30, 3, -2, 150]
+    kept_bits = [1, 1, 1, 0, 1, 1, 0, 1, 0, 1]
+    cases["decisions_kept_bit"] = deck(
+        "Decision overlap of a latch that kept the old bit against 13.1 mV",
         ("Ten cycles of v2 and the bit, each held from 2 ns into its cycle. Cycles 2",
-         f"to 9 are read. v2 (mV) is +{inside:g}, -{inside:g}, +{outside:g}, -{outside:g}, +{inside:g}, -{outside:g}, +100,",
-         "-100 and the bit is 0, 1, 0, 1, 1, 0, 1, 0. Cycles 2 and 3 disagree inside",
-         f"the {band:g} mV band and are not counted, cycles 4 and 5 disagree outside",
-         "it, and the rest agree: 2 wrong decisions. v2p rises by 1.5 mV 30 ns into",
-         "cycle 8, after the hold, so v2 drifts by 1.5 mV before the latest strobe. The",
-         "hold settles within 4 ns to about 0.05 mV of a 145 mV step."),
-        band_v2, band_bits, late=(8, 30e-9, 100 / 2 + 1.5))
+         "to 9 are read. v2 (mV) is +60, -80, +20, -13.1, -30, +3, -2, +150 and the",
+         "bit is 1, 0, 1, 1, 0, 1, 0, 1. Every decision follows a threshold near 0 mV",
+         "except cycle 5, which keeps the one of cycle 4 against -13.1 mV, as in the",
+         "modulator run of the comb-pitch failure. The highest zero is at -2 mV and",
+         "the lowest one at -13.1 mV (overlap +11.1 mV), above the overlap rows' bound."),
+        kept_v2, kept_bits)
+
+    # Write a run that never decides a zero
+    cases["decisions_one_kind"] = deck(
+        "Decision overlap of a run with no zero, which must fail",
+        ("Ten cycles of v2 and the bit, each held from 2 ns into its cycle. Cycles 2",
+         "to 9 are read. v2 (mV) is +60, -80, +5, +11, -10, +150, +7, -150 and the bit",
+         "stays 1, so there is no zero and no threshold to judge."),
+        clean_v2, [1] * 10)
+
+    # Write a drift of v2 after the hold
+    drift_v2 = [100, 100, 35, -35, 45, -45, 12, -20, 100, -100]
+    drift_bits = [1, 1, 1, 0, 1, 0, 1, 0, 1, 0]
+    cases["decisions_drift"] = deck(
+        "Decision overlap and drift of v2 after the hold",
+        ("Ten cycles of v2 and the bit, each held from 2 ns into its cycle. Cycles 2",
+         "to 9 are read. v2 (mV) is +35, -35, +45, -45, +12, -20, +100, -100 and the",
+         "bit is 1, 0, 1, 0, 1, 0, 1, 0. The highest zero is at -20 mV and the lowest",
+         "one at +12 mV (overlap -32 mV). v2p rises by 1.5 mV 30 ns into cycle 8,",
+         "after the hold, so v2 drifts by 1.5 mV before the latest strobe and the held",
+         "+100 mV stays. The hold settles within 4 ns to about 0.05 mV of a 145 mV step."),
+        drift_v2, drift_bits, late=(8, 30e-9, 100 / 2 + 1.5))
 
     for name, text in cases.items():
         (CASES / f"{name}.spice").write_text(text)

@@ -9,3 +9,4 @@
 * is read 3 ns before CLK rises, at the end of phase 2, before the window's
 * first cycle and after its last. CINT1 = 38 U and CFB1 = 2 U.
 .param balance_gain={38/(4*(vrefp-vrefn)*2)}
+.csparam balance_gain={balance_gain}

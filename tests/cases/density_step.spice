@@ -14,6 +14,11 @@ rrefp vrefp 0 140k
 vbs bs 0 pwl(0 0 {100/fclk+20n} 0 {100/fclk+25n} {vdd})
 vv1p xchip.v1p 0 pwl(0 0.95 {200/fclk} 0.95 {201/fclk} 0.75)
 vv1n xchip.v1n 0 0.85
-.tran 10n {(settle+count)/fclk+10n}
+.include ../../benches/measure/sample.spice
+.include ../../benches/measure/balance.spice
+.control
+let run_stop = (settle+count)/fclk+10n
+tran 10n $&run_stop
 .include ../../benches/measure/density.spice
+.endc
 .end

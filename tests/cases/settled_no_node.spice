@@ -8,6 +8,10 @@ v2p v2p_other mid 0.1
 v2n v2n_other mid -0.1
 .ends
 xchip 0 outputs
-.tran 10n {(settle+count)/fclk+10n}
+.include ../../benches/measure/settled_gate.spice
+.control
+let run_stop = (settle+count)/fclk+10n
+tran 10n $&run_stop
 .include ../../benches/measure/settled.spice
+.endc
 .end

@@ -13,6 +13,10 @@ v2p v2p mid pulse(-0.3 0.1 {1/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
 v2n v2n mid pulse(0.3 -0.1 {1/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
 .ends
 xchip 0 outputs
-.tran 10n {(settle+count)/fclk+10n}
+.include ../../benches/measure/settled_gate.spice
+.control
+let run_stop = (settle+count)/fclk+10n
+tran 10n $&run_stop
 .include ../../benches/measure/settled.spice
+.endc
 .end

@@ -11,6 +11,11 @@ vsupply vdd 0 {vdd}
 vbs bs 0 pwl(0 0 {100/fclk+20n} 0 {100/fclk+25n} {vdd} {400/fclk+20n} {vdd} {400/fclk+25n} 0)
 vv1p xchip.v1p 0 pwl(0 0.9 {150/fclk} 0.9 {151/fclk} 1.1 {450/fclk} 1.1 {451/fclk} 0.8)
 vv1n xchip.v1n 0 0.9
-.tran 10n {2*(settle+count)/fclk+10n}
+.include ../../benches/measure/sample.spice
+.include ../../benches/measure/balance.spice
+.control
+let run_stop = 2*(settle+count)/fclk+10n
+tran 10n $&run_stop
 .include ../../benches/measure/test_densities.spice
+.endc
 .end
