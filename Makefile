@@ -60,12 +60,12 @@ merge-check: netlist layout
 	signoff sim merge/check.toml merge_check --corner tt,ss_cold,ff_hot -j 3
 
 # Run the modulator at +0.5 pF at the typical corner, with its swing and
-# decision rows, outside CI
+# decision-overlap rows, outside CI
 fullscale-p050: netlist layout merged
 	signoff sim fullscale/p050.toml fullscale_p050 --corner tt
 
 # Measure the comparator's offset over five mismatch samples at each corner,
-# which sets the decision band of the loop benches
+# the datasheet's comparator offset
 comparator-offset: netlist
 	signoff sim offset/comparator.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 5 -j 4
 

@@ -38,6 +38,8 @@ cbitb bitb 0 50f
 * The source moves 0.005 mV in the nanosecond from the strobe to the bit, and
 * its lag through 35 kOhm and 0.79 pF is the same on both ramps, so the mean of
 * the two trip points is the offset and their difference the hysteresis.
+* The offset is the datasheet's. The loop benches judge each run's decisions
+* against that run's own threshold, so they do not use it.
 .meas tran trip_up_mv find par('(v(source_p)-v(source_n))*1000') when v(bit)={vdd/2} rise=1 td={10*period}
 .meas tran trip_down_mv find par('(v(source_p)-v(source_n))*1000') when v(bit)={vdd/2} fall=1 td={ramp_cycles*period}
 .meas tran offset_mv param='(trip_up_mv + trip_down_mv)/2'

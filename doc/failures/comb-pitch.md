@@ -26,8 +26,15 @@ Most likely a step that spans the whole edge sees the source settled at
 both of its ends, so nothing rejects it.
 
 ## Fix
-The comb now places its breakpoints 0.5 ns apart over the window of P1's
+The comb was then given breakpoints 0.5 ns apart over the window of P1's
 rise (22 to 48 ns) and 1 ns apart over the rest of the window of P1DB's fall
 (48 to 74 ns). The step across P1's rise is then 0.107 ns, and the same run
-decided every cycle with v2 beyond 3.4 mV right. The decision count ignores
-decisions inside a band set from the comparator's measured offset.
+decided every cycle with v2 beyond 3.4 mV right.
+
+The comb is now placed on each run's own clock edges, 0.5 ns apart for 4 ns
+on either side of P1's rise and 1 ns apart for 4 ns on either side of P1DB's
+fall, because mismatch and the step pattern move the edges by up to 1.8 ns.
+Each loop run prints the highest held v2 that it decided as a zero less the
+lowest that it decided as a one. This failure reads +11.1 mV there (the
+known-answer case decisions_kept_bit), against a bound of 4 mV on every
+loop run.
