@@ -34,5 +34,8 @@ tran 1n $&run_stop 0 20n
 .include measure/density.spice
 .include measure/settled.spice
 .include measure/decisions.spice
+
+* Report the counted run's analysis time and the whole run's time
+rusage time totaltime
 .endc
 .end
