@@ -6,10 +6,12 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 CASES = HERE / "cases"
+CONFIGURATION = HERE.parent / "signoff" / "kaycapsigma.toml"
 
 # Known answers, worked out in each case's header
 EXPECTED = {
@@ -119,6 +121,17 @@ def main():
                 got = found.get(figure)
                 ok = got is not None and abs(got - value) <= tolerance and not errors(log)
                 report(results, name, ok, f"{figure} = {got} (expected {value} +- {tolerance})")
+
+        # Check that the kept bit fails the overlap rows and the clean threshold meets them
+        log = simulate("decisions_kept_bit", init_dir)
+        kept = figures(log).get("decision_overlap_mv")
+        log = simulate("decisions_known", init_dir)
+        clean = figures(log).get("decision_overlap_mv")
+        rows = tomllib.loads(CONFIGURATION.read_text())["spec"]
+        bounds = [row["max"] for row in rows if row["figure"].endswith(".decision_overlap_mv")]
+        ok = bool(bounds) and kept is not None and clean is not None and all(clean <= bound < kept for bound in bounds)
+        report(results, "decision_overlap_bound", ok,
+               f"clean {clean} mV and kept bit {kept} mV against the rows' bounds {bounds} mV")
 
         # Check that broken inputs fail
         for name, absent in MUST_FAIL.items():

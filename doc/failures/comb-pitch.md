@@ -36,5 +36,5 @@ on either side of P1's rise and 1 ns apart for 4 ns on either side of P1DB's
 fall, because mismatch and the step pattern move the edges by up to 1.8 ns.
 Each loop run prints the highest held v2 that it decided as a zero less the
 lowest that it decided as a one. This failure reads +11.1 mV there (the
-known-answer case decisions_kept_bit), against a bound of 4 mV on every
+known-answer case decisions_kept_bit), against a bound of 3 mV on every
 loop run.
