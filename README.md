@@ -67,7 +67,7 @@ tt,ss_cold,ff_hot` (commit f1d5e42).
 | the same from the charge balance | | extracted | 0.7441 to 0.7451 | 0.7444 to 0.7455 | 0.7436 to 0.7448 |
 | TEST, TPOL high, 5 mismatch samples | 0.23 to 0.27 | extracted | 0.2539 to 0.2579 | 0.2538 to 0.2540 | 0.2538 to 0.2579 |
 | the same from the charge balance | | extracted | 0.2548 to 0.2563 | 0.2545 to 0.2559 | 0.2553 to 0.2569 |
-| decisions against the sign of v2 outside the 40 mV band, +0.25 pF, -0.5 pF and 15 TEST runs | none wrong | extracted | 0, 0 and 0 | 0 and 0 | 0 and 0 |
+| decision overlap (highest held v2 decided as a zero less the lowest decided as a one), +0.25 pF, -0.5 pF and 15 TEST runs | at most 3 mV | extracted | -1.65 and -0.93 mV, TEST -1.08 to +14.85 mV (sample 2 misses) | -2.01 mV, TEST -1.43 to -0.60 mV | -1.97 mV, TEST -1.53 to +0.72 mV |
 | cycles from a 1 us supply ramp to settled common modes, TEST high | at most 48 | extracted | 22 | 26 | 44 |
 | first OTA phase margin, common mode | at least 60 deg | extracted | 91.1 deg | 91.9 deg | 92.2 deg |
 | second OTA phase margin, differential | at least 60 deg | extracted | 84.5 deg | 85.1 deg | 84.5 deg |
@@ -94,12 +94,16 @@ apart from it. The model's SNDR is taken from the mean noise power of 16
 seeds at each level, and peaks at the top of its sweep (-0.5 dBFS); the
 stretch rows (84 dB and -86 dBc) are met at both model corners. Every loop
 bench (modulator, fullscale, testmode) runs at reltol=1e-3 with a comb of
-breakpoints over the comparator's strobe, which only sets the time step, and
-starts from a stated initial condition. A decision counts as wrong when it
-goes against the sign of v2 outside a 40 mV band, the comparator's measured
-offset spread plus the drift of v2 before the strobe, and none did in any
-loop run. The full-scale run at +0.5 pF runs outside CI (make
-fullscale-p050). The first integrator's flatness is held over 0.38 V a side,
+breakpoints placed on its own clock edges, which only sets the time step, and
+starts from a stated initial condition. Each loop run prints the highest
+held v2 that it decided as a zero less the lowest that it decided as a one,
+which a comparator with any offset keeps small and a latch that keeps the old
+bit makes large. The decision-overlap row comes from `signoff sim` runs at
+commit 1d3a3a0, made before CI ran it (doc/measurements.md, Decision
+overlap). Test-mode sample 2 at tt misses it, because P1's rise moves by
+1.3 ns with the bit pattern there and leaves the comb's fine corners
+(doc/failures/comb-edge-spread.md). The full-scale run at +0.5 pF runs
+outside CI (make fullscale-p050). The first integrator's flatness is held over 0.38 V a side,
 and two of those rows hold it at fast-hot and 1.62 V and with slow
 transistors at 85 C, two crossings of the specification's ranges. The other
 crossings are in doc/crossings.md. The kaycapsigma run ended in SIGNOFF OPEN
@@ -165,9 +169,9 @@ parts, or compare the bit-stream driver with and without junction areas:
     make coupling
     make bs-driver
 
-Run the full-scale bench at +0.5 pF with its swing and decision rows, or
-measure the comparator's offset over five mismatch samples at each corner,
-which sets the band of the loop benches' decision count (both outside CI):
+Run the full-scale bench at +0.5 pF with its swing and decision-overlap
+rows, or measure the comparator's offset over five mismatch samples at each
+corner for the datasheet (both outside CI):
 
     make fullscale-p050
     make comparator-offset

@@ -143,19 +143,125 @@ samples shown. Those copies were made before the decision count was added.
 ### Time-step comb of the loop benches
 
 The modulator, fullscale and testmode benches run at the configuration's
-reltol=1e-3 with the trapezoidal rule, and each includes a comb of
-breakpoints (benches/step_comb.spice). The comb only sets the time step. It
-is a PWL source on a node of its own through 1 kOhm, connected to nothing of
-the circuit. Its corners lie 0.5 ns apart from 22 to 48 ns after each rise
-of CLK, over P1's rise (24.5 to 46.8 ns at the three corners and the four
-crossings, from the clockgen bench), and 1 ns apart from 48 to 74 ns, over
-the rest of P1DB's fall (36.5 to 71.6 ns). If the clock generator changes,
-move the windows with its figures. Every loop bench also starts from a
-stated condition (benches/start.spice): the latch holds a zero, and both
-integrators' summing nodes and outputs start at VCM.
+reltol=1e-3 with the trapezoidal rule, and each places a comb of breakpoints
+on its own clock edges. The comb only sets the time step. It is two PWL
+sources (benches/step_comb.spice), each on a node of its own through 1 kOhm,
+connected to nothing of the circuit. Around P1's rise its corners lie 0.1 ns
+apart from 0.5 ns before to 1.5 ns after the edge, where the StrongARM
+evaluates and regenerates, and 0.5 ns apart on to about 4 ns either side.
+Around P1DB's fall they lie 1 ns apart over 4 ns either side, with the edge
+midway between two. Every loop bench also starts from a stated condition
+(benches/start.spice): the latch holds a zero, and both integrators' summing
+nodes and outputs start at VCM.
 
-The settings were compared on the 288-cycle modulator run at tt and +0.25 pF
-(extracted first integrator, merged fingers). Each run is a copy of the deck
+Each bench places the comb in its .control block (benches/place_comb.spice).
+A short transient of three cycles reads P1's rise and P1DB's fall through
+half supply in the third cycle, as times from the start of CLK's rise. The
+bench sets the comb's parameters with alterparam and reloads the circuit
+with reset, reads the edges again with the comb on them, places it again,
+and runs the counted transient once (three transients in the log). The run
+keeps its mismatch sample across the resets. The first reading is only as
+good as its steps (1.5 ns across P1's rise at ff_hot), and the second is good
+to a few picoseconds. The counting measures run in the .control block after
+the counted transient, on the saved vectors, so none of them runs after a
+short transient and no figure needs may_fail. The edges printed as
+comb_p1_at_ns and comb_p1db_at_ns are the following (schematic, extracted
+first integrator, the runs of the next sections):
+
+| run | P1's rise | P1DB's fall |
+|---|---|---|
+| modulator, tt | 32.83 ns | 49.30 ns |
+| modulator, ss_cold | 46.23 ns | 71.12 ns |
+| modulator, ff_hot | 25.02 ns | 37.17 ns |
+| fullscale at -0.5 pF, tt | 32.71 ns | 49.19 ns |
+| testmode, tt, samples 1 and 2 | 32.52 and 32.32 ns | 49.02 and 48.72 ns |
+| testmode, ss_cold, samples 1 and 2 | 45.58 and 46.16 ns | 70.35 and 71.18 ns |
+
+A short transient with its reset took 1.5 s and 0.16 s at tt (`rusage` in
+a copy of the tt deck with the first placed comb below), so the placement
+costs about 3 s of a run of about 190 s.
+
+The placed comb was compared with the fixed comb of commit 8298e59 on short
+runs of 96 cycles (32 settling, 64 counted) of the modulator at each CI
+corner and 128 cycles of testmode sample 1 at ss_cold, at commit 1d3a3a0.
+Each pair was written by `python3 scripts/comb_pair.py write RUN.sp
+modulator FOLDER 32 64 8298e59` from the deck that `signoff sim
+signoff/kaycapsigma.toml modulator --corner tt,ss_cold,ff_hot --at count=8
+-j 3` writes, and for testmode with 32 and 32 from the deck of `signoff sim
+signoff/kaycapsigma.toml testmode --corner tt,ss_cold --samples 2 --at
+count=4 -j 4`. Each pair ran as `/usr/bin/time -f %U ngspice -b -r old.raw
+old.sp` and `ngspice -b new.sp` side by side on one thread each, four at a
+time, and was read by `python3 scripts/comb_pair.py compare FOLDER 1 95`
+(1 127 for testmode). The time is ngspice's user CPU.
+
+| run | bits that differ | decisions against v2 at the strobe, fixed and placed comb | user CPU, fixed and placed comb | ratio |
+|---|---|---|---|---|
+| modulator, tt, 96 cycles | 10, all in the settling cycles 9 to 29 | 3 and 1 | 78.4 s, 63.9 s | 0.81 |
+| modulator, ss_cold, 96 cycles | none | 2 and 2, the same cycles | 73.7 s, 60.7 s | 0.82 |
+| modulator, ff_hot, 96 cycles | none | none | 81.5 s, 71.3 s | 0.87 |
+| testmode, ss_cold, sample 1, 128 cycles | none | 8 and 8, the same cycles | 104.1 s, 81.8 s | 0.79 |
+
+Every counted bit is the same. At tt the fixed comb decided cycle 9 as a one
+against -3.04 mV of v2 and cycle 22 as a zero against +4.50 mV, and the
+placed comb decided both with v2. The streams met again at cycle 30. Both
+combs decide cycle 2 against about +100 mV of v2 at tt and ss_cold, before
+the loop runs, and cycle 1 at ss_cold on v2 of 0.00 mV (the start holds both
+sides of v2 at VCM, doc/failures/first-decision-at-zero.md). The testmode
+decisions against v2 lie at +0.4 to +8.2 mV, where the sample's comparator
+offset puts its threshold (its decision_zero_max_mv and decision_one_min_mv
+read +5.4 and +11.0 mV in the 128 cycles).
+
+#### Earlier placed combs
+
+The first placed comb, at commit e237ae2, had its corners 0.5 ns apart from
+4 ns before to 4 ns after P1's rise, with one corner on the edge, and the
+first reading alone. Its short runs against the fixed comb (the same
+commands) took 0.66 to 0.69 of the fixed comb's CPU, with the counted bits
+the same at tt and ss_cold. At ff_hot the first decision, on +0.001 mV,
+went the other way, and the streams differed from cycle 1. Its clean runs
+read decision overlaps of +1.60, -0.33 and -0.78 mV (modulator at tt,
+ss_cold and ff_hot), -0.91 mV (fullscale at tt) and -2.35 mV (fullscale at
++0.5 pF, `make fullscale-p050`), but its test-mode runs read up to +10.17 mV
+at tt (Test-mode runs with the comb, below). The same corners with the edge
+midway between two, run from the working copy and not committed, read
++2.51, -0.33, +5.19 and +11.37 mV on the clean runs. Copies of two of these
+runs, read by `python3 scripts/comb_pair.py compare`, show that the steps
+decide a few millivolts of v2 either way with 0.5 ns corners:
+
+| copy | comb | overlap | decisions against v2 in the counted cycles | step across P1's crossing | user CPU |
+|---|---|---|---|---|---|
+| testmode, tt, sample 2, 200 cycles | first placed (corner on the edge) | +5.28 mV | 6, at -3.8 to -6.1 mV | 0.128 ns | 104 s |
+| the same | edge midway between corners | -4.57 mV | none | 0.015 ns (median) | 108 s |
+| the same | 0.25 ns apart, corner on the edge | -4.65 mV | none | 0.070 ns | 118 s |
+| the same | fixed comb of commit 8298e59 | -4.59 mV | none | 0.069 ns | 165 s |
+| the same | first placed, reltol=1e-4 | -0.67 mV | 2, at -0.7 and -2.6 mV, above the sample's threshold | 0.024 ns | 206 s |
+| fullscale, tt, 100 cycles | edge midway between corners | +10.66 mV | 3 | 0.094 ns | 57 s |
+| the same | final (0.1 ns from -0.5 to +1.5 ns) | -6.41 mV | none | 0.050 ns | 64 s |
+| the same | fixed comb of commit 8298e59 | -6.49 mV | 1, at -1.10 mV | 0.088 ns | 87 s |
+| the same | edge midway, reltol=1e-4 | -12.86 mV | none | 0.034 ns | 113 s |
+
+Each copy took its corner, sample and cells from the run's deck, with only
+the comb (or reltol) changed, and the runs of a group ran side by side. The
+test-mode sample's comparator has its threshold near -3 mV (the copy at
+reltol=1e-4 reads -3.36 and -2.69 mV on either side), so a decision against
+the sign of v2 between -3 mV and zero is right there. The
+held v2 of a copy at reltol=1e-4 follows another trajectory, so its overlap
+differs although it decides every cycle with v2. doc/failures/comb-phase.md
+gives the cause.
+
+#### The fixed comb (earlier)
+
+Until commit 8298e59 each loop bench included one fixed comb. Its corners
+lay 0.5 ns apart from 22 to 48 ns after each rise of CLK, over P1's rise
+(24.5 to 46.8 ns at the three corners and the four crossings, from the
+clockgen bench), and 1 ns apart from 48 to 74 ns, over the rest of P1DB's
+fall (36.5 to 71.6 ns). At ss_cold P1 rose under 1 ns from the end of the
+dense window, and mismatch and the step pattern move the edges by up to
+1.8 ns (the design review's finding N6, Review of the trusted figures), so
+the comb is now placed on each run's edges.
+
+The fixed comb's settings were compared on the 288-cycle modulator run at tt
+and +0.25 pF (extracted first integrator, merged fingers). Each run is a copy of the deck
 that `signoff sim signoff/kaycapsigma.toml modulator --corner tt` writes,
 changed only in its step setting and in the nodes that it saves, run as
 `ngspice -b -r run.raw run.sp` on one thread with `set filetype=ascii`, four
@@ -172,26 +278,82 @@ crossing of half supply. The time is ngspice's total analysis time.
 | comb 0.5 ns apart from 22 to 48 ns and 1 ns apart to 74 ns (used) | 249 s | 172 | 6 | 3.35 mV | 0 | 0.107 ns |
 | step sensor on P1 and P1DB, no comb | 146 s | 174 | 35 | 361 mV | 31 | 3.84 ns |
 
-The comb in use costs 1.90 times the bare reltol=1e-3 run and 0.72 times
+The fixed comb cost 1.90 times the bare reltol=1e-3 run and 0.72 times
 reltol=1e-4. The 1 ns comb and the step sensor are described in
 doc/failures/comb-pitch.md. The modulator bench itself, at commit a0c6352
 (`signoff sim signoff/kaycapsigma.toml modulator --corner tt`, 254 s), read a
-density of 0.6719 and a charge balance of 0.6709, with no wrong decision. The six decisions of the comb in use that go
-against v2 all lie within 3.4 mV of zero, inside the comparator's own offset
-spread.
+density of 0.6719 and a charge balance of 0.6709, with no wrong decision
+outside the decision band of the time. The six decisions of that comb that
+went against v2 all lay within 3.4 mV of zero.
 
-### Decision band
+### Decision overlap
 
-A decision counts as wrong only when the held v2 lies outside a band of 40 mV
-(benches/measure/decisions.spice). The band is the comparator's offset spread
-plus the drift of v2 from the hold to the strobe. The offset comes from the
-comparator_offset bench (`make comparator-offset`, which runs `signoff sim
-offset/comparator.toml comparator_offset --corner tt,ss_cold,ff_hot --samples
-5 -j 4`, schematic). It strobes the comparator every 100 ns with ideal P1 and
-P1DB, through the 35 kOhm and 0.79 pF of the comparator bench, while the
-input ramps from -45 to +45 mV and back at 0.5 mV a strobe. The offset is the
-mean of the input at the first one on the way up and at the first zero on the
-way down.
+Each loop bench judges its decisions against its own threshold
+(benches/measure/decisions.spice). A hold of its own samples v2 from 16 to
+20 ns after each rise of CLK, before the earliest strobe, and each counted
+cycle's bit is read with the held v2 in the middle of phase 1. A noiseless
+comparator with any offset splits v2 at one threshold, so every bench prints
+the highest held v2 that it decided as a zero (decision_zero_max_mv), the
+lowest that it decided as a one (decision_one_min_mv), and the first less
+the second (decision_overlap_mv). Every decision is checked, and the
+comparator's offset moves the threshold without moving the overlap. The
+overlap is negative when one threshold splits the run. It can be positive
+by the comparator's hysteresis and kickback and by the drift of v2 between
+the hold and the strobe, which acts on both sides of the threshold. A step
+that spans the strobe keeps the old bit far from the threshold, as in
+doc/failures/comb-pitch.md (13.1 mV). A run with no decision of one kind has
+no threshold and prints an error in place of the figures. Every bench also
+prints decision_drift_mv, the largest change of v2 after the hold while P1
+is below a tenth of the supply, up to 47 ns after CLK rises.
+
+The clean runs, without mismatch, were made first, with the final comb at
+commit 1d3a3a0 (schematic, extracted first integrator), by `signoff sim
+signoff/kaycapsigma.toml modulator --corner tt,ss_cold,ff_hot -j 3` and
+`signoff sim signoff/kaycapsigma.toml fullscale --corner tt`:
+
+| run | highest zero | lowest one | overlap | drift | density |
+|---|---|---|---|---|---|
+| modulator, +0.25 pF, tt | -0.71 mV | +0.93 mV | -1.65 mV | 0.50 mV | 0.6719 |
+| modulator, +0.25 pF, ss_cold | -0.06 mV | +1.95 mV | -2.01 mV | 0.73 mV | 0.6562 |
+| modulator, +0.25 pF, ff_hot | -0.93 mV | +1.04 mV | -1.97 mV | 0.31 mV | 0.6874 |
+| fullscale, -0.5 pF, tt | -0.71 mV | +0.22 mV | -0.93 mV | 0.96 mV | 0.1563 |
+
+One threshold splits every clean run. The rows decision_overlap_p025,
+decision_overlap_m050, testmode_decision_overlap and, outside CI,
+decision_overlap_p050 hold the overlap at 3 mV: the largest clean overlap,
+-0.9 mV, with 3.9 mV of margin. The margin is what a comparator that follows
+v2 can reach: its hysteresis (1.1 mV at most in the offset runs below), the
+drift of v2 before the strobe on both sides (2 x 1.0 mV at most in the clean
+runs) and the simulator's resolution of a node near 0.9 V at reltol=1e-3
+(0.9 mV, doc/failures/comparator-tolerance.md). 3 mV lies under 6.5 mV, half
+of the failure's 13 mV. The reviewers read +2.4 mV on a copy of the
+modulator run at tt with the fixed comb (the design review's finding Q1,
+Review of the orders for the loop checks and the chopped mode), and the
+earlier placed combs read up to +11.37 mV (Time-step comb of the loop
+benches, above). A clean run can read the figure negative, and signoff
+fails a negative figure that meets a lone max unless the bench lists it in
+as_printed, so the loop benches list it.
+
+The known-answer cases check the measure (tests/make_decision_cases.py
+writes them, `python3 tests/run_tests.py` runs them). A clean threshold at
++8 mV reads an overlap of -4 mV (decisions_known), and v2's nodes swapped
+read +300 mV (decisions_swapped). A bit kept against -13.1 mV among clean
+decisions reads +11.1 mV (decisions_kept_bit), above the bound. A drift of
+1.5 mV after the hold reads decision_drift_mv = 1.5 (decisions_drift). A run
+with no zero (decisions_one_kind) and a run with no v2n node
+(decisions_no_node) must fail. The check decision_overlap_bound reads
+the rows' bounds from signoff/kaycapsigma.toml and checks that the kept bit
+lies above them and the clean threshold below.
+
+#### Comparator offset
+
+The comparator_offset bench gives the datasheet's comparator offset (`make
+comparator-offset`, which runs `signoff sim offset/comparator.toml
+comparator_offset --corner tt,ss_cold,ff_hot --samples 5 -j 4`, schematic).
+It strobes the comparator every 100 ns with ideal P1 and P1DB, through the
+35 kOhm and 0.79 pF of the comparator bench, while the input ramps from -45
+to +45 mV and back at 0.5 mV a strobe. The offset is the mean of the input
+at the first one on the way up and at the first zero on the way down.
 
 | corner | offsets of samples 1 to 5 | mean | standard deviation | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|---|
@@ -202,30 +364,92 @@ way down.
 The two trip points of a sample lie 0.07 to 1.09 mV apart (hysteresis_mv),
 within about two steps of the ramp. The 15 runs took 329 s of ngspice time,
 and the stretch row comparator_offset prints the largest limit, 37.51 mV
-against 38 mV, the band less 2 mV. The band takes the largest of these
-limits, 37.5 mV at ss_cold, and adds 2.5 mV for the drift of v2 from the hold
-to the strobe. Every loop bench prints that drift as decision_drift_mv, the
-largest change of v2 after the hold while P1 is below a tenth of the supply,
-up to 47 ns after CLK rises. It read 0.54 mV, 0.74 mV and 0.30 mV in the
-modulator runs at tt, ss_cold and ff_hot, and 1.09 mV and 1.43 mV in the
-full-scale runs at tt (-0.5 and +0.5 pF), and scripts/strobe_decisions.py
-read at most 0.89 mV in the modulator run at tt. The test-mode runs below
-were made at commit 3bda229, before P1 gated the measure, so their figure
-(0.95 to 2.99 mV) also takes in the comparator's kickback after an earlier
-strobe. The known-answer cases decisions_known, decisions_swapped and
-decisions_band check the count, the edge of the band and the drift.
-tests/make_decision_cases.py writes them from the band in the measure.
+against 38 mV. The loop benches do not use this figure.
+
+#### The decision band (earlier)
+
+Until commit 8298e59 a decision counted as wrong only when the held v2 lay
+outside a band of 40 mV: the largest mean plus three standard deviations of
+the comparator offset above (37.5 mV at ss_cold) plus 2.5 mV for the drift
+of v2. The rows held the count of wrong decisions at zero. The band was
+replaced because it also held the modulator runs, which have no mismatch, so
+the kept bit of doc/failures/comb-pitch.md (13.1 and 14.1 mV) passed, and it
+left a third of the decisions unchecked (59.8 % lay outside it in a
+modulator run at tt, 66.5 and 67.4 % in two test-mode samples at ss_cold).
+These are the design review's findings N1 and N5 (Review of the trusted
+figures). The drift read 0.54, 0.74 and 0.30 mV in the fixed comb's
+modulator runs at tt, ss_cold and ff_hot, and 1.09 and 1.43 mV in its
+full-scale runs at tt (-0.5 and +0.5 pF).
 
 ### Test-mode runs with the comb
 
-All 15 test-mode runs were made once with the comb and the band, at commit
-3bda229, by `signoff sim signoff/kaycapsigma.toml testmode --corner
-tt,ss_cold,ff_hot --samples 5 -j 4`. These are the runs of rows test_high,
-test_low and testmode_decisions. Each run is 576 cycles, and the time is
-ngspice's total analysis time of the run, four runs side by side. The charge
-balance (density_high_balance and density_low_balance) is the density that
-the input balances over the same cycles, free of the residue that the window
+All 15 test-mode runs were made with the final comb at commit 1d3a3a0, by
+`signoff sim signoff/kaycapsigma.toml testmode --corner tt,ss_cold,ff_hot
+--samples 5 -j 4` (schematic, extracted first integrator, 1,495 s of wall
+time and 5,569 s of user CPU). These are the runs of rows test_high,
+test_low and testmode_decision_overlap. Each run is 576 cycles, and its time
+runs from the start of ngspice to the last write of its log, four runs side
+by side on an otherwise idle machine. The charge balance
+(density_high_balance and density_low_balance) is the density that the
+input balances over the same cycles, free of the residue that the window
 leaves on v1 (benches/measure/balance.spice).
+
+| corner | sample | TPOL low | its balance | TPOL high | its balance | highest zero | lowest one | overlap | drift | P1's rise | run time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.7462 | 0.7453 | 0.2617 | 0.2564 | +8.36 mV | +9.44 mV | -1.08 mV | 0.67 mV | 32.52 ns | 348 s |
+| tt | 2 | 0.7425 | 0.7450 | 0.2577 | 0.2555 | +4.09 mV | -10.76 mV | +14.85 mV | 0.81 mV | 32.32 ns | 357 s |
+| tt | 3 | 0.7425 | 0.7443 | 0.2579 | 0.2549 | +1.84 mV | +2.12 mV | -0.28 mV | 0.68 mV | 32.85 ns | 353 s |
+| tt | 4 | 0.7425 | 0.7446 | 0.2579 | 0.2556 | -8.72 mV | -8.62 mV | -0.10 mV | 0.69 mV | 31.97 ns | 352 s |
+| tt | 5 | 0.7425 | 0.7443 | 0.2539 | 0.2551 | -0.24 mV | +0.58 mV | -0.81 mV | 0.68 mV | 32.15 ns | 384 s |
+| ss_cold | 1 | 0.7460 | 0.7455 | 0.2579 | 0.2560 | +8.03 mV | +8.63 mV | -0.60 mV | 0.93 mV | 45.58 ns | 368 s |
+| ss_cold | 2 | 0.7460 | 0.7451 | 0.2540 | 0.2553 | -6.67 mV | -5.24 mV | -1.43 mV | 0.89 mV | 46.16 ns | 360 s |
+| ss_cold | 3 | 0.7423 | 0.7444 | 0.2579 | 0.2546 | +0.94 mV | +1.55 mV | -0.60 mV | 0.94 mV | 46.73 ns | 359 s |
+| ss_cold | 4 | 0.7425 | 0.7450 | 0.2538 | 0.2550 | -9.04 mV | -8.10 mV | -0.94 mV | 0.88 mV | 46.48 ns | 364 s |
+| ss_cold | 5 | 0.7423 | 0.7445 | 0.2540 | 0.2548 | +0.33 mV | +1.29 mV | -0.96 mV | 0.95 mV | 46.50 ns | 356 s |
+| ff_hot | 1 | 0.7423 | 0.7448 | 0.2540 | 0.2568 | +9.80 mV | +9.09 mV | +0.72 mV | 0.42 mV | 24.81 ns | 398 s |
+| ff_hot | 2 | 0.7423 | 0.7443 | 0.2577 | 0.2560 | -0.45 mV | -0.66 mV | +0.22 mV | 0.37 mV | 24.58 ns | 393 s |
+| ff_hot | 3 | 0.7423 | 0.7436 | 0.2540 | 0.2553 | +1.09 mV | +2.21 mV | -1.12 mV | 0.43 mV | 24.99 ns | 402 s |
+| ff_hot | 4 | 0.7460 | 0.7439 | 0.2577 | 0.2559 | -9.46 mV | -8.79 mV | -0.67 mV | 0.32 mV | 24.99 ns | 404 s |
+| ff_hot | 5 | 0.7425 | 0.7437 | 0.2540 | 0.2558 | +1.80 mV | +3.33 mV | -1.53 mV | 0.38 mV | 25.08 ns | 375 s |
+
+Fourteen runs are split by one threshold (overlap -1.53 to +0.72 mV), and
+their thresholds lie between -9.5 and +9.8 mV, where each sample's
+comparator offset puts them. Sample 2 at tt reads +14.85 mV and misses the
+row: about 40 of its 544 decisions lie in a 15 mV zone where the bit goes
+either way, with no pattern in the previous bit. The same sample read
++9.38 mV with the first placed comb, -4.57 and -4.59 mV in 200-cycle copies
+with the edge midway between 0.5 ns corners and with the fixed comb, and
+-0.67 mV at reltol=1e-4, so the steps are the likely cause.
+A 200-cycle copy of that run with the bit's internal nodes saved read
++19.06 mV (-0.80 mV at reltol=1e-4), and every decision went at P1's rise,
+none at P1DB's fall (1 ns or 0.1 ns corners there gave the same bits). In this sample P1 rises 31.05
+or 32.4 ns after the start of the cycle, by the bit pattern, and the third
+cycle, where the placement reads it, gave 32.32 ns. The 0.1 ns corners then
+lie from 31.8 to 33.8 ns, so about half the decisions are taken with the
+0.5 ns corners (a step of 0.13 ns across P1's rise). The modulator runs move
+P1's rise by 0.06 to 0.33 ns after their first cycles, and test-mode
+sample 1 at ss_cold by 0.7 ns. The copy with the 0.1 ns corners laid from
+2 ns before to 1.5 ns after the edge read -4.59 mV in 130 s (139 s with the
+final comb). A fix is to read P1's rise over several cycles and to lay the
+0.1 ns corners from the earliest to the latest
+(doc/failures/comb-edge-spread.md). It was not made in time, so the row
+misses on this run.
+
+The counts read 0.7423 to 0.7462 and 0.2538 to 0.2617, inside both windows,
+and their balances 0.7436 to 0.7455 and 0.2546 to 0.2568. The 15 runs took
+5,573 s (93 CPU minutes), 348 to 404 s a run.
+
+The first placed comb (commit e237ae2, the same command) read overlaps of
++0.10, +9.38, +3.91, +7.83 and +10.17 mV at tt, -0.77, -2.06, -0.64, -0.75
+and -0.59 mV at ss_cold, and +0.13, +0.20, +0.96, +1.81 and +1.20 mV at
+ff_hot, with counts and balances within a count of those above, in 4,515 s
+of user CPU (284 to 347 s a run).
+
+The 15 runs were first made with the fixed comb and the band, at commit
+3bda229, by `signoff sim signoff/kaycapsigma.toml testmode --corner
+tt,ss_cold,ff_hot --samples 5 -j 4`. They held the rows test_high, test_low
+and testmode_decisions, the count of wrong decisions outside the band. The
+time is ngspice's total analysis time of the run, four runs side by side.
 
 | corner | sample | TPOL low | its balance | TPOL high | its balance | decisions_wrong | decision_drift_mv | ngspice time |
 |---|---|---|---|---|---|---|---|---|
@@ -258,8 +482,32 @@ up to a count of residue on v1. The 15 runs took 8,415 s of ngspice time
 ### CPU of the loop runs
 
 CI's loop runs are the three modulator runs, the full-scale run at -0.5 pF
-and the 15 test-mode runs. With the comb their ngspice time is as follows.
-The test-mode runs are those above (commit 3bda229). The others were made at
+and the 15 test-mode runs. With the final placed comb, at commit 1d3a3a0,
+their times are as follows, from the start of ngspice to the last write of
+its log, four runs side by side on an otherwise idle machine. The modulator
+and fullscale runs were made by `signoff sim signoff/kaycapsigma.toml
+modulator --corner tt,ss_cold,ff_hot -j 3` beside `signoff sim
+signoff/kaycapsigma.toml fullscale --corner tt`, and the test-mode runs are
+those above. Each run's own `rusage` line gives the counted transient alone
+(185, 179, 200 and 185 s for the first four), so the placement, the parsing
+and the measures add about 6 s a run.
+
+| bench | runs | corners | time a run | in all |
+|---|---|---|---|---|
+| modulator | 3 | tt, ss_cold, ff_hot, 288 cycles | 192 s, 184 s, 205 s | 581 s |
+| fullscale | 1 | tt at -0.5 pF, 288 cycles | 191 s | 191 s |
+| testmode | 15 | 5 mismatch samples at each corner, 576 cycles | 348 to 404 s | 5,573 s |
+| all loop runs | 19 | | | 6,345 s (106 CPU minutes) |
+
+The modulator's agreement step (about 74 s a run) is not included. The
++0.5 pF full-scale run (`make fullscale-p050`, outside CI) took 200 s. The
+short runs side by side (Time-step comb of the loop benches) put the final
+comb at 0.79 to 0.87 of the fixed comb's CPU. The figures below were taken
+on a machine that was running other jobs, so the two tables differ by more
+than the combs do.
+
+With the fixed comb their ngspice time was as follows. The test-mode runs
+are the fixed comb's runs above (commit 3bda229). The others were made at
 commit a0c6352 by `signoff sim signoff/kaycapsigma.toml modulator --corner
 tt` (and `--corner ss_cold`, `--corner ff_hot`) and `signoff sim
 signoff/kaycapsigma.toml fullscale --corner tt`.

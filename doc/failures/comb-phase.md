@@ -7,8 +7,8 @@ test-mode runs at commit e237ae2 (`signoff sim signoff/kaycapsigma.toml
 testmode --corner tt,ss_cold,ff_hot --samples 5 -j 4`, schematic with the
 extracted first integrator) read decision overlaps of +9.38, +3.91, +7.83
 and +10.17 mV at tt samples 2 to 5, against -2.06 to +1.81 mV at ss_cold and
-ff_hot. A 200-cycle copy of tt sample 2 decided 7 cycles against v2 at -3.8
-to -6.1 mV, beyond its threshold near -3 mV, and read +5.28 mV.
+ff_hot. A 200-cycle copy of tt sample 2 decided 6 counted cycles against v2
+at -3.8 to -6.1 mV, beyond its threshold near -3 mV, and read +5.28 mV.
 
 The same corners moved to put the crossing midway between two fixed that
 copy (-4.57 mV, every bit equal to the fixed comb's), but the clean runs
