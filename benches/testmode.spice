@@ -33,5 +33,8 @@ tran 1n $&run_stop 0 20n
 * Count
 .include measure/test_densities.spice
 .include measure/decisions.spice
+
+* Report the counted run's analysis time and the whole run's time
+rusage time totaltime
 .endc
 .end
