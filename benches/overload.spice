@@ -53,9 +53,11 @@ xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
 .include start.spice
 .include step_comb.spice
 
-* Run the overload and the recovery in one transient. A comb placed from the
-* run's own clock edges runs its short transient ahead of this one.
 .control
+* Place the comb on this run's clock edges
+.include place_comb.spice
+
+* Run the overload and the recovery in one transient
 echo "overload: $&step_cycle cycles pressed, then released, $&cycles in all"
 save v(bs) v(xchip.v1p) v(xchip.v1n) v(xchip.v2p) v(xchip.v2n)
 let tstop = cycles / fclk + 10e-9

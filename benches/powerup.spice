@@ -50,10 +50,12 @@ xchip vdd 0 vrefp vrefn vcm clk test tpol exc snp snn bs modulator
 * Time-step comb of the loop benches
 .include step_comb.spice
 
-* Run the ramp, the procedure's wait and the tester's first count in one
-* transient. A comb placed from the run's own clock edges runs its short
-* transient ahead of this one.
 .control
+* Place the comb on this run's clock edges
+.include place_comb.spice
+
+* Run the ramp, the procedure's wait and the tester's first count in one
+* transient
 echo "powerup: ramp, $&wait_cycles cycles of wait and $&count counted"
 save v(xchip.v1p) v(xchip.v1n) v(xchip.v2p) v(xchip.v2n) v(xchip.xcore.xint2.sp) v(xchip.xcore.xint2.sn)
 + v(bs) v(xchip.lg1) v(xchip.lg2)

@@ -6,17 +6,23 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 CASES = HERE / "cases"
+CONFIGURATION = HERE.parent / "signoff" / "kaycapsigma.toml"
 
 # Known answers, worked out in each case's header
 EXPECTED = {
     "loop_margin_two_pole": {"dm_pm_deg": (62.134, 0.2), "cm_pm_deg": (67.496, 0.2)},
-    "decisions_known": {"decisions_wrong": (2.0, 0.01), "decision_drift_mv": (0.0, 0.05)},
-    "decisions_band": {"decisions_wrong": (2.0, 0.01), "decision_drift_mv": (1.5, 0.05)},
-    "decisions_swapped": {"decisions_wrong": (4.0, 0.01)},
+    "decisions_known": {"decision_zero_max_mv": (7.0, 0.15), "decision_one_min_mv": (11.0, 0.15),
+                        "decision_overlap_mv": (-4.0, 0.15), "decision_drift_mv": (0.0, 0.05)},
+    "decisions_swapped": {"decision_zero_max_mv": (150.0, 0.15), "decision_one_min_mv": (-150.0, 0.15),
+                          "decision_overlap_mv": (300.0, 0.15)},
+    "decisions_kept_bit": {"decision_zero_max_mv": (-2.0, 0.15), "decision_one_min_mv": (-13.1, 0.15),
+                           "decision_overlap_mv": (11.1, 0.15)},
+    "decisions_drift": {"decision_overlap_mv": (-32.0, 0.15), "decision_drift_mv": (1.5, 0.05)},
     "decision_known": {"decision_left_ns": (8.0, 0.01), "left_c2_ns": (13.0, 0.01), "left_c7_ns": (11.0, 0.01)},
     "decision_missed": {"decision_left_ns": (-3893.25, 0.01), "left_c5_ns": (-1940.125, 0.01)},
     "density_step": {"density": (0.734375, 0.0005), "power_uw": (90.0, 0.05), "refp_ua": (10.0, 0.01),
@@ -61,7 +67,8 @@ MUST_FAIL = {
     "loop_margin_missing_source": ["dm_pm_deg", "cm_pm_deg"],
     "density_no_pin": ["density"],
     "decision_no_node": ["decision_left_ns"],
-    "decisions_no_node": ["decisions_wrong"],
+    "decisions_no_node": ["decision_overlap_mv"],
+    "decisions_one_kind": ["decision_zero_max_mv", "decision_one_min_mv", "decision_overlap_mv"],
     "decision_glitch": ["left_c7_ns", "decision_left_ns"],
     "settle_no_load": ["settle_us"],
     "staircase_short_sweep": ["flatness"],
@@ -130,6 +137,17 @@ def main():
                 got = found.get(figure)
                 ok = got is not None and abs(got - value) <= tolerance and not errors(log)
                 report(results, name, ok, f"{figure} = {got} (expected {value} +- {tolerance})")
+
+        # Check that the kept bit fails the overlap rows and the clean threshold meets them
+        log = simulate("decisions_kept_bit", init_dir)
+        kept = figures(log).get("decision_overlap_mv")
+        log = simulate("decisions_known", init_dir)
+        clean = figures(log).get("decision_overlap_mv")
+        rows = tomllib.loads(CONFIGURATION.read_text())["spec"]
+        bounds = [row["max"] for row in rows if row["figure"].endswith(".decision_overlap_mv")]
+        ok = bool(bounds) and kept is not None and clean is not None and all(clean <= bound < kept for bound in bounds)
+        report(results, "decision_overlap_bound", ok,
+               f"clean {clean} mV and kept bit {kept} mV against the rows' bounds {bounds} mV")
 
         # Check that broken inputs fail
         for name, absent in MUST_FAIL.items():

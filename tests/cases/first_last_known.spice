@@ -13,6 +13,13 @@ vv2p xchip.v2p 0 pulse(0.89 0.91 0 1n 1n {0.5/fclk-1n} {1/fclk})
 vv2n xchip.v2n 0 pulse(0.89 0.91 0 1n 1n {0.5/fclk-1n} {1/fclk})
 vlg1 xchip.lg1 0 pwl(0 0.9 {40/fclk} 0.9 {40/fclk+1n} 0.62)
 vlg2 xchip.lg2 0 0.61
-.tran 10n {(settle+count)/fclk+10n}
+.csparam fclk={fclk}
+.csparam settle={settle}
+.csparam count={count}
+.csparam vcm_level={vcm}
+.control
+let run_stop = (settle + count) / fclk + 10e-9
+tran 10n $&run_stop
 .include ../../benches/measure/first_last.spice
+.endc
 .end
