@@ -198,11 +198,9 @@ word after the settling cycles covers only bits of the new polarity.
 
 With five mismatch samples at each corner, the simulated counts (extracted
 first integrator, the CI run of commit a71d84a) read 0.7385 to 0.7462 for
-TPOL low and 0.2538 to 0.2579 for TPOL high. In 14 of the 15 runs one
-threshold split every decision (`signoff sim` at commit 1d3a3a0, see the
-measurements). Sample 2 at tt took about 40 decisions within 15 mV of its
-threshold either way, and a 200-cycle copy at reltol=1e-4 split cleanly, so
-the simulation's time steps cause it, not the comparator. A 256-cycle count
+TPOL low and 0.2538 to 0.2579 for TPOL high. In all 15 runs one threshold
+split every decision (`signoff sim` at commit 124c750, see the
+measurements). A 256-cycle count
 carries up to a count of residue on v1 at each end of its window, so each run
 also prints the density that the input balances over the same cycles, from
 v1 at the window's ends and the bits. That charge balance read

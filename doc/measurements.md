@@ -147,8 +147,10 @@ reltol=1e-3 with the trapezoidal rule, and each places a comb of breakpoints
 on its own clock edges. The comb only sets the time step. It is two PWL
 sources (benches/step_comb.spice), each on a node of its own through 1 kOhm,
 connected to nothing of the circuit. Around P1's rise its corners lie 0.1 ns
-apart from 0.5 ns before to 1.5 ns after the edge, where the StrongARM
-evaluates and regenerates, and 0.5 ns apart on to about 4 ns either side.
+apart from 2 ns before to 3 ns after the edge, and 0.5 ns apart on to 4 ns
+either side. The StrongARM evaluates and regenerates within 1.5 ns of the
+edge, and the edge moves by up to 1.5 ns with the bit pattern after the
+cycle where it is read (doc/failures/comb-edge-spread.md).
 Around P1DB's fall they lie 1 ns apart over 4 ns either side, with the edge
 midway between two. Every loop bench also starts from a stated condition
 (benches/start.spice): the latch holds a zero, and both integrators' summing
@@ -183,7 +185,10 @@ costs about 3 s of a run of about 190 s.
 
 The placed comb was compared with the fixed comb of commit 8298e59 on short
 runs of 96 cycles (32 settling, 64 counted) of the modulator at each CI
-corner and 128 cycles of testmode sample 1 at ss_cold, at commit 1d3a3a0.
+corner and 128 cycles of testmode sample 1 at ss_cold, at commit 1d3a3a0,
+whose comb had its 0.1 ns corners from 0.5 ns before to 1.5 ns after P1's
+rise only. The comparison was not repeated with the wider fine corners of
+commit 124c750.
 Each pair was written by `python3 scripts/comb_pair.py write RUN.sp
 modulator FOLDER 32 64 8298e59` from the deck that `signoff sim
 signoff/kaycapsigma.toml modulator --corner tt,ss_cold,ff_hot --at count=8
@@ -212,6 +217,14 @@ offset puts its threshold (its decision_zero_max_mv and decision_one_min_mv
 read +5.4 and +11.0 mV in the 128 cycles).
 
 #### Earlier placed combs
+
+The comb of commit 1d3a3a0 had its 0.1 ns corners from 0.5 ns before to
+1.5 ns after P1's rise. Its clean runs read -1.65, -2.01 and -1.97 mV
+(modulator at tt, ss_cold and ff_hot), -0.93 mV (fullscale at tt) and
+-2.30 mV (fullscale at +0.5 pF), and its test-mode runs -1.53 to +0.72 mV
+except sample 2 at tt, +14.85 mV (doc/failures/comb-edge-spread.md). Its
+runs took 184 to 205 s (modulator and fullscale) and 348 to 404 s (testmode,
+5,573 s in all), four side by side.
 
 The first placed comb, at commit e237ae2, had its corners 0.5 ns apart from
 4 ns before to 4 ns after P1's rise, with one corner on the edge, and the
@@ -383,44 +396,48 @@ full-scale runs at tt (-0.5 and +0.5 pF).
 
 ### Test-mode runs with the comb
 
-All 15 test-mode runs were made with the final comb at commit 1d3a3a0, by
-`signoff sim signoff/kaycapsigma.toml testmode --corner tt,ss_cold,ff_hot
---samples 5 -j 4` (schematic, extracted first integrator, 1,495 s of wall
-time and 5,569 s of user CPU). These are the runs of rows test_high,
-test_low and testmode_decision_overlap. Each run is 576 cycles, and its time
-runs from the start of ngspice to the last write of its log, four runs side
-by side on an otherwise idle machine. The charge balance
+All 15 test-mode runs were made with the comb of commit 124c750, by `signoff
+sim signoff/kaycapsigma.toml testmode --corner tt,ss_cold,ff_hot --samples 5
+-j 4` (schematic, extracted first integrator). These are the runs of rows
+test_high, test_low and testmode_decision_overlap. Each run is 576 cycles,
+and its time runs from the start of ngspice to the last write of its log,
+four runs side by side on an otherwise idle machine. The charge balance
 (density_high_balance and density_low_balance) is the density that the
 input balances over the same cycles, free of the residue that the window
 leaves on v1 (benches/measure/balance.spice).
 
 | corner | sample | TPOL low | its balance | TPOL high | its balance | highest zero | lowest one | overlap | drift | P1's rise | run time |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 0.7462 | 0.7453 | 0.2617 | 0.2564 | +8.36 mV | +9.44 mV | -1.08 mV | 0.67 mV | 32.52 ns | 348 s |
-| tt | 2 | 0.7425 | 0.7450 | 0.2577 | 0.2555 | +4.09 mV | -10.76 mV | +14.85 mV | 0.81 mV | 32.32 ns | 357 s |
-| tt | 3 | 0.7425 | 0.7443 | 0.2579 | 0.2549 | +1.84 mV | +2.12 mV | -0.28 mV | 0.68 mV | 32.85 ns | 353 s |
-| tt | 4 | 0.7425 | 0.7446 | 0.2579 | 0.2556 | -8.72 mV | -8.62 mV | -0.10 mV | 0.69 mV | 31.97 ns | 352 s |
-| tt | 5 | 0.7425 | 0.7443 | 0.2539 | 0.2551 | -0.24 mV | +0.58 mV | -0.81 mV | 0.68 mV | 32.15 ns | 384 s |
-| ss_cold | 1 | 0.7460 | 0.7455 | 0.2579 | 0.2560 | +8.03 mV | +8.63 mV | -0.60 mV | 0.93 mV | 45.58 ns | 368 s |
-| ss_cold | 2 | 0.7460 | 0.7451 | 0.2540 | 0.2553 | -6.67 mV | -5.24 mV | -1.43 mV | 0.89 mV | 46.16 ns | 360 s |
-| ss_cold | 3 | 0.7423 | 0.7444 | 0.2579 | 0.2546 | +0.94 mV | +1.55 mV | -0.60 mV | 0.94 mV | 46.73 ns | 359 s |
-| ss_cold | 4 | 0.7425 | 0.7450 | 0.2538 | 0.2550 | -9.04 mV | -8.10 mV | -0.94 mV | 0.88 mV | 46.48 ns | 364 s |
-| ss_cold | 5 | 0.7423 | 0.7445 | 0.2540 | 0.2548 | +0.33 mV | +1.29 mV | -0.96 mV | 0.95 mV | 46.50 ns | 356 s |
-| ff_hot | 1 | 0.7423 | 0.7448 | 0.2540 | 0.2568 | +9.80 mV | +9.09 mV | +0.72 mV | 0.42 mV | 24.81 ns | 398 s |
-| ff_hot | 2 | 0.7423 | 0.7443 | 0.2577 | 0.2560 | -0.45 mV | -0.66 mV | +0.22 mV | 0.37 mV | 24.58 ns | 393 s |
-| ff_hot | 3 | 0.7423 | 0.7436 | 0.2540 | 0.2553 | +1.09 mV | +2.21 mV | -1.12 mV | 0.43 mV | 24.99 ns | 402 s |
-| ff_hot | 4 | 0.7460 | 0.7439 | 0.2577 | 0.2559 | -9.46 mV | -8.79 mV | -0.67 mV | 0.32 mV | 24.99 ns | 404 s |
-| ff_hot | 5 | 0.7425 | 0.7437 | 0.2540 | 0.2558 | +1.80 mV | +3.33 mV | -1.53 mV | 0.38 mV | 25.08 ns | 375 s |
+| tt | 1 | 0.7462 | 0.7453 | 0.2617 | 0.2564 | +8.16 mV | +9.25 mV | -1.09 mV | 0.68 mV | 32.53 ns | 402 s |
+| tt | 2 | 0.7423 | 0.7449 | 0.2577 | 0.2555 | -2.79 mV | -2.13 mV | -0.67 mV | 0.63 mV | 32.32 ns | 406 s |
+| tt | 3 | 0.7425 | 0.7443 | 0.2540 | 0.2548 | +1.09 mV | +2.22 mV | -1.13 mV | 0.75 mV | 32.85 ns | 400 s |
+| tt | 4 | 0.7425 | 0.7446 | 0.2579 | 0.2556 | -8.85 mV | -8.83 mV | -0.02 mV | 0.68 mV | 31.97 ns | 412 s |
+| tt | 5 | 0.7425 | 0.7443 | 0.2539 | 0.2551 | -0.36 mV | +0.47 mV | -0.82 mV | 0.68 mV | 32.15 ns | 407 s |
+| ss_cold | 1 | 0.7460 | 0.7455 | 0.2579 | 0.2560 | +8.07 mV | +9.05 mV | -0.99 mV | 0.93 mV | 45.70 ns | 399 s |
+| ss_cold | 2 | 0.7460 | 0.7451 | 0.2540 | 0.2553 | -6.73 mV | -5.45 mV | -1.28 mV | 0.89 mV | 46.18 ns | 387 s |
+| ss_cold | 3 | 0.7423 | 0.7444 | 0.2540 | 0.2545 | +1.53 mV | +1.98 mV | -0.45 mV | 0.87 mV | 46.82 ns | 398 s |
+| ss_cold | 4 | 0.7425 | 0.7450 | 0.2538 | 0.2550 | -8.86 mV | -8.16 mV | -0.71 mV | 0.88 mV | 46.49 ns | 426 s |
+| ss_cold | 5 | 0.7423 | 0.7445 | 0.2540 | 0.2548 | +0.72 mV | +0.62 mV | +0.09 mV | 0.95 mV | 46.30 ns | 435 s |
+| ff_hot | 1 | 0.7423 | 0.7448 | 0.2540 | 0.2568 | +9.78 mV | +9.08 mV | +0.70 mV | 0.42 mV | 24.81 ns | 449 s |
+| ff_hot | 2 | 0.7423 | 0.7443 | 0.2577 | 0.2560 | -0.35 mV | -0.51 mV | +0.17 mV | 0.37 mV | 24.58 ns | 451 s |
+| ff_hot | 3 | 0.7423 | 0.7436 | 0.2540 | 0.2553 | +1.16 mV | +2.28 mV | -1.12 mV | 0.43 mV | 24.99 ns | 447 s |
+| ff_hot | 4 | 0.7460 | 0.7439 | 0.2577 | 0.2559 | -9.46 mV | -8.75 mV | -0.71 mV | 0.32 mV | 24.99 ns | 453 s |
+| ff_hot | 5 | 0.7425 | 0.7437 | 0.2540 | 0.2558 | +1.80 mV | +3.49 mV | -1.69 mV | 0.38 mV | 25.09 ns | 430 s |
 
-Fourteen runs are split by one threshold (overlap -1.53 to +0.72 mV), and
-their thresholds lie between -9.5 and +9.8 mV, where each sample's
-comparator offset puts them. Sample 2 at tt reads +14.85 mV and misses the
-row: about 40 of its 544 decisions lie in a 15 mV zone where the bit goes
-either way, with no pattern in the previous bit. The same sample read
-+9.38 mV with the first placed comb, -4.57 and -4.59 mV in 200-cycle copies
-with the edge midway between 0.5 ns corners and with the fixed comb, and
--0.67 mV at reltol=1e-4, so the steps are the likely cause.
-A 200-cycle copy of that run with the bit's internal nodes saved read
+One threshold splits every run (overlap -1.69 to +0.70 mV), and the thresholds
+lie between -9.5 and +9.8 mV, where each sample's comparator offset puts
+them. The counts read 0.7423 to 0.7462 and 0.2538 to 0.2617, inside both windows,
+and their balances 0.7436 to 0.7455 and 0.2545 to 0.2568. The balance sits
+towards 0.5 on both sides, near the 0.0055 that the design review's finding
+M4 (Review of the drawn core and the model) gives for the leak, the charge
+injection and the extracted DP to XP coupling. The 15 runs took 6,304 s
+(105 CPU minutes), 387 to 453 s a run.
+
+The comb of commit 1d3a3a0 (0.1 ns corners from 0.5 ns before to 1.5 ns
+after P1's rise, the same command) read -1.53 to +0.72 mV in 14 runs, and
++14.85 mV in sample 2 at tt, which missed the row: about 40 of its 544
+decisions lay in a 15 mV zone where the bit went either way, with no
+pattern in the previous bit. A 200-cycle copy of that run with the bit's internal nodes saved read
 +19.06 mV (-0.80 mV at reltol=1e-4), and every decision went at P1's rise,
 none at P1DB's fall (1 ns or 0.1 ns corners there gave the same bits). In this sample P1 rises 31.05
 or 32.4 ns after the start of the cycle, by the bit pattern, and the third
@@ -430,14 +447,8 @@ lie from 31.8 to 33.8 ns, so about half the decisions are taken with the
 P1's rise by 0.06 to 0.33 ns after their first cycles, and test-mode
 sample 1 at ss_cold by 0.7 ns. The copy with the 0.1 ns corners laid from
 2 ns before to 1.5 ns after the edge read -4.59 mV in 130 s (139 s with the
-final comb). A fix is to read P1's rise over several cycles and to lay the
-0.1 ns corners from the earliest to the latest
-(doc/failures/comb-edge-spread.md). It was not made in time, so the row
-misses on this run.
-
-The counts read 0.7423 to 0.7462 and 0.2538 to 0.2617, inside both windows,
-and their balances 0.7436 to 0.7455 and 0.2546 to 0.2568. The 15 runs took
-5,573 s (93 CPU minutes), 348 to 404 s a run.
+comb of commit 1d3a3a0). The comb of commit 124c750 lays them from 2 ns before to 3 ns after the
+edge (doc/failures/comb-edge-spread.md).
 
 The first placed comb (commit e237ae2, the same command) read overlaps of
 +0.10, +9.38, +3.91, +7.83 and +10.17 mV at tt, -0.77, -2.06, -0.64, -0.75
@@ -482,13 +493,13 @@ up to a count of residue on v1. The 15 runs took 8,415 s of ngspice time
 ### CPU of the loop runs
 
 CI's loop runs are the three modulator runs, the full-scale run at -0.5 pF
-and the 15 test-mode runs. With the final placed comb, at commit 1d3a3a0,
-their times are as follows, from the start of ngspice to the last write of
+and the 15 test-mode runs. With the placed comb their times are as follows, from the start of ngspice to the last write of
 its log, four runs side by side on an otherwise idle machine. The modulator
 and fullscale runs were made by `signoff sim signoff/kaycapsigma.toml
 modulator --corner tt,ss_cold,ff_hot -j 3` beside `signoff sim
-signoff/kaycapsigma.toml fullscale --corner tt`, and the test-mode runs are
-those above. Each run's own `rusage` line gives the counted transient alone
+signoff/kaycapsigma.toml fullscale --corner tt` at commit 1d3a3a0, and the
+test-mode runs are those above (commit 124c750, whose wider fine corners add
+about a tenth to a run). Each run's own `rusage` line gives the counted transient alone
 (185, 179, 200 and 185 s for the first four), so the placement, the parsing
 and the measures add about 6 s a run.
 
@@ -496,8 +507,8 @@ and the measures add about 6 s a run.
 |---|---|---|---|---|
 | modulator | 3 | tt, ss_cold, ff_hot, 288 cycles | 192 s, 184 s, 205 s | 581 s |
 | fullscale | 1 | tt at -0.5 pF, 288 cycles | 191 s | 191 s |
-| testmode | 15 | 5 mismatch samples at each corner, 576 cycles | 348 to 404 s | 5,573 s |
-| all loop runs | 19 | | | 6,345 s (106 CPU minutes) |
+| testmode | 15 | 5 mismatch samples at each corner, 576 cycles | 387 to 453 s | 6,304 s |
+| all loop runs | 19 | | | 7,076 s (118 CPU minutes) |
 
 The modulator's agreement step (about 74 s a run) is not included. The
 +0.5 pF full-scale run (`make fullscale-p050`, outside CI) took 200 s. The

@@ -24,9 +24,10 @@ The same copy read -0.80 mV at reltol=1e-4, so the comparator splits v2 at
 one threshold.
 
 ## Fix
-Not made in the benches yet. The same copy with the 0.1 ns corners laid
-from 2 ns before to 1.5 ns after the edge read -4.59 mV, with every decision
-on one side of the threshold, in 130 s against 139 s. Read P1's rise in
-several cycles of the short run and lay the 0.1 ns corners from 0.5 ns
-before the earliest to 1.5 ns after the latest, or widen them to cover the
-1.8 ns that the edges move either way. Then rerun the loop runs.
+The comb's 0.1 ns corners now lie from 2 ns before to 3 ns after the edge
+that the placement reads (commit 124c750), so both of the sample's edges
+fall among them. The same copy with corners from 2 ns before to 1.5 ns
+after read -4.59 mV, with every decision on one side of the threshold, in
+130 s against 139 s. The 15 test-mode runs then read -1.69 to +0.70 mV,
+sample 2 at tt -0.67 mV (doc/measurements.md, Test-mode runs with the
+comb).
