@@ -67,7 +67,7 @@ tt,ss_cold,ff_hot` (commit f1d5e42).
 | the same from the charge balance | | extracted | 0.7441 to 0.7451 | 0.7444 to 0.7455 | 0.7436 to 0.7448 |
 | TEST, TPOL high, 5 mismatch samples | 0.23 to 0.27 | extracted | 0.2539 to 0.2579 | 0.2538 to 0.2540 | 0.2538 to 0.2579 |
 | the same from the charge balance | | extracted | 0.2548 to 0.2563 | 0.2545 to 0.2559 | 0.2553 to 0.2569 |
-| decision overlap (highest held v2 decided as a zero less the lowest decided as a one), +0.25 pF, -0.5 pF and 15 TEST runs | at most 3 mV | extracted | -1.65 and -0.93 mV, TEST -1.13 to -0.02 mV | -2.01 mV, TEST -1.28 to +0.09 mV | -1.97 mV, TEST -1.69 to +0.70 mV |
+| decision overlap (highest held v2 decided as a zero less the lowest decided as a one), +0.25 pF, -0.5 pF and 15 TEST runs | at most 3 mV | extracted | -1.65 and -0.32 mV, TEST -1.13 to -0.02 mV | -0.33 mV, TEST -1.28 to +0.09 mV | -1.82 mV, TEST -1.69 to +0.70 mV |
 | cycles from a 1 us supply ramp to settled common modes, TEST high | at most 48 | extracted | 22 | 26 | 44 |
 | first OTA phase margin, common mode | at least 60 deg | extracted | 91.1 deg | 91.9 deg | 92.2 deg |
 | second OTA phase margin, differential | at least 60 deg | extracted | 84.5 deg | 85.1 deg | 84.5 deg |
@@ -99,11 +99,9 @@ starts from a stated initial condition. Each loop run prints the highest
 held v2 that it decided as a zero less the lowest that it decided as a one,
 which a comparator with any offset keeps small and a latch that keeps the old
 bit makes large. The decision-overlap row comes from `signoff sim` runs at
-commits 1d3a3a0 and 124c750, made before CI ran it (doc/measurements.md,
-Decision overlap). The modulator and full-scale figures come from the comb of
-commit 1d3a3a0, and the test-mode figures from that of commit 124c750, whose
-fine corners are wider (doc/failures/comb-edge-spread.md). The full-scale
-run at +0.5 pF runs outside CI (make fullscale-p050). The first integrator's flatness is held over 0.38 V a side,
+commit 124c750, made before CI ran it (doc/measurements.md, Decision
+overlap). The full-scale run at +0.5 pF runs outside CI (make
+fullscale-p050). The first integrator's flatness is held over 0.38 V a side,
 and two of those rows hold it at fast-hot and 1.62 V and with slow
 transistors at 85 C, two crossings of the specification's ranges. The other
 crossings are in doc/crossings.md. The kaycapsigma run ended in SIGNOFF OPEN

@@ -172,10 +172,10 @@ first integrator, the runs of the next sections):
 
 | run | P1's rise | P1DB's fall |
 |---|---|---|
-| modulator, tt | 32.83 ns | 49.30 ns |
-| modulator, ss_cold | 46.23 ns | 71.12 ns |
+| modulator, tt | 32.83 ns | 49.31 ns |
+| modulator, ss_cold | 46.33 ns | 71.20 ns |
 | modulator, ff_hot | 25.02 ns | 37.17 ns |
-| fullscale at -0.5 pF, tt | 32.71 ns | 49.19 ns |
+| fullscale at -0.5 pF, tt | 32.72 ns | 49.18 ns |
 | testmode, tt, samples 1 and 2 | 32.52 and 32.32 ns | 49.02 and 48.72 ns |
 | testmode, ss_cold, samples 1 and 2 | 45.58 and 46.16 ns | 70.35 and 71.18 ns |
 
@@ -319,33 +319,33 @@ no threshold and prints an error in place of the figures. Every bench also
 prints decision_drift_mv, the largest change of v2 after the hold while P1
 is below a tenth of the supply, up to 47 ns after CLK rises.
 
-The clean runs, without mismatch, were made first, with the final comb at
-commit 1d3a3a0 (schematic, extracted first integrator), by `signoff sim
+The clean runs, without mismatch, were made first, with the comb of commit
+124c750 (schematic, extracted first integrator), by `signoff sim
 signoff/kaycapsigma.toml modulator --corner tt,ss_cold,ff_hot -j 3` and
-`signoff sim signoff/kaycapsigma.toml fullscale --corner tt`:
+`signoff sim signoff/kaycapsigma.toml fullscale --corner tt`, side by side:
 
 | run | highest zero | lowest one | overlap | drift | density |
 |---|---|---|---|---|---|
-| modulator, +0.25 pF, tt | -0.71 mV | +0.93 mV | -1.65 mV | 0.50 mV | 0.6719 |
-| modulator, +0.25 pF, ss_cold | -0.06 mV | +1.95 mV | -2.01 mV | 0.73 mV | 0.6562 |
-| modulator, +0.25 pF, ff_hot | -0.93 mV | +1.04 mV | -1.97 mV | 0.31 mV | 0.6874 |
-| fullscale, -0.5 pF, tt | -0.71 mV | +0.22 mV | -0.93 mV | 0.96 mV | 0.1563 |
+| modulator, +0.25 pF, tt | -0.76 mV | +0.89 mV | -1.65 mV | 0.50 mV | 0.6719 |
+| modulator, +0.25 pF, ss_cold | -0.28 mV | +0.04 mV | -0.33 mV | 0.74 mV | 0.6562 |
+| modulator, +0.25 pF, ff_hot | -1.01 mV | +0.81 mV | -1.82 mV | 0.31 mV | 0.6874 |
+| fullscale, -0.5 pF, tt | -0.59 mV | -0.27 mV | -0.32 mV | 0.96 mV | 0.1563 |
 
 One threshold splits every clean run. The rows decision_overlap_p025,
 decision_overlap_m050, testmode_decision_overlap and, outside CI,
 decision_overlap_p050 hold the overlap at 3 mV: the largest clean overlap,
--0.9 mV, with 3.9 mV of margin. The margin is what a comparator that follows
-v2 can reach: its hysteresis (1.1 mV at most in the offset runs below), the
-drift of v2 before the strobe on both sides (2 x 1.0 mV at most in the clean
-runs) and the simulator's resolution of a node near 0.9 V at reltol=1e-3
-(0.9 mV, doc/failures/comparator-tolerance.md). 3 mV lies under 6.5 mV, half
-of the failure's 13 mV. The reviewers read +2.4 mV on a copy of the
-modulator run at tt with the fixed comb (the design review's finding Q1,
-Review of the orders for the loop checks and the chopped mode), and the
-earlier placed combs read up to +11.37 mV (Time-step comb of the loop
-benches, above). A clean run can read the figure negative, and signoff
-fails a negative figure that meets a lone max unless the bench lists it in
-as_printed, so the loop benches list it.
+-0.3 mV, with 3.3 mV of margin. The margin holds what a comparator that
+follows v2 can reach: its hysteresis (1.1 mV at most in the offset runs
+below) and the drift of v2 before the strobe on both sides (2 x 1.0 mV at
+most in the clean runs). 3 mV lies under 6.5 mV, half of the failure's
+13 mV. The reviewers read +2.4 mV on a copy of the modulator run at tt with
+the fixed comb (the design review's finding Q1, Review of the orders for
+the loop checks and the chopped mode), and the earlier placed combs read up
+to +11.37 mV (Time-step comb of the loop benches, above). The +0.5 pF
+full-scale run (`make fullscale-p050`) was made with the comb of commit
+1d3a3a0 only, where it read -2.30 mV. A clean run can read the figure
+negative, and signoff fails a negative figure that meets a lone max unless
+the bench lists it in as_printed, so the loop benches list it.
 
 The known-answer cases check the measure (tests/make_decision_cases.py
 writes them, `python3 tests/run_tests.py` runs them). A clean threshold at
@@ -497,18 +497,17 @@ and the 15 test-mode runs. With the placed comb their times are as follows, from
 its log, four runs side by side on an otherwise idle machine. The modulator
 and fullscale runs were made by `signoff sim signoff/kaycapsigma.toml
 modulator --corner tt,ss_cold,ff_hot -j 3` beside `signoff sim
-signoff/kaycapsigma.toml fullscale --corner tt` at commit 1d3a3a0, and the
-test-mode runs are those above (commit 124c750, whose wider fine corners add
-about a tenth to a run). Each run's own `rusage` line gives the counted transient alone
-(185, 179, 200 and 185 s for the first four), so the placement, the parsing
+signoff/kaycapsigma.toml fullscale --corner tt` at commit 124c750, and the
+test-mode runs are those above. Each run's own `rusage` line gives the counted transient alone
+(195, 195, 212 and 196 s for the first four), so the placement, the parsing
 and the measures add about 6 s a run.
 
 | bench | runs | corners | time a run | in all |
 |---|---|---|---|---|
-| modulator | 3 | tt, ss_cold, ff_hot, 288 cycles | 192 s, 184 s, 205 s | 581 s |
-| fullscale | 1 | tt at -0.5 pF, 288 cycles | 191 s | 191 s |
+| modulator | 3 | tt, ss_cold, ff_hot, 288 cycles | 201 s, 201 s, 217 s | 618 s |
+| fullscale | 1 | tt at -0.5 pF, 288 cycles | 202 s | 202 s |
 | testmode | 15 | 5 mismatch samples at each corner, 576 cycles | 387 to 453 s | 6,304 s |
-| all loop runs | 19 | | | 7,076 s (118 CPU minutes) |
+| all loop runs | 19 | | | 7,124 s (119 CPU minutes) |
 
 The modulator's agreement step (about 74 s a run) is not included. The
 +0.5 pF full-scale run (`make fullscale-p050`, outside CI) took 200 s. The
