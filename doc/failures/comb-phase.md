@@ -39,3 +39,6 @@ read -6.41 mV with no counted decision against v2, at 1.14 times the CPU of
 the 0.5 ns comb and 0.74 times that of the fixed comb. The placement now
 reads the edges twice, the second time with the comb on them, which puts
 P1's rise at 25.005 ns at ff_hot.
+
+The 0.1 ns corners were later laid from 2 ns before to 3 ns after the edge
+(doc/failures/comb-edge-spread.md).
