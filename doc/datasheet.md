@@ -101,23 +101,28 @@ Extracted, 256 counted cycles after 32 settling cycles, from
 
 ### Overload recovery
 
-When the sensor is pressed past full scale and released, the density
-returns at once. Pressed to +-0.6 pF (1.2 times full scale) for 64 cycles
-and released to +-0.25 pF, every 32-cycle window from the release on lies
-within 1.5 counts of the released density's own steady value (the last 128
-of 288 cycles).
+When the sensor is pressed to +-0.6 pF (1.2 times full scale) and released,
+the loop has not overloaded and the density is right from the release on.
+Pressed to +-1 pF (twice full scale), both integrators clip, and the density
+returns within 30 to 36 cycles (59 to 70 us) of the release. Each press lasts
+64 cycles and is released to +-0.25 pF. A cycle counts as recovered when
+every 32-cycle window from it on lies within 1.5 counts of the released
+density's own steady value (the last 128 of 288 cycles).
 
 | figure | transistors, tt | model, tt | model, ss_cold | model, ff_hot |
 |---|---|---|---|---|
 | cycles to recover, +0.6 to +0.25 pF | 0 | 0 | 0 | 0 |
 | cycles to recover, -0.6 to -0.25 pF | 0 | 0 | 0 | 0 |
-| largest v1 from cycle 32, differential | 0.293 V | 0.286 to 0.304 V | 0.260 to 0.273 V | 0.248 to 0.256 V |
-| largest v2 from cycle 32, differential | 0.274 to 0.282 V | 0.255 to 0.283 V | 0.157 to 0.175 V | 0.789 to 0.989 V |
+| cycles to recover, +1 to +0.25 pF | 30 | 36 | 28 | 33 |
+| cycles to recover, -1 to -0.25 pF | 36 | 36 | 28 | 33 |
+| largest v1 from cycle 32, differential, +-0.6 pF | 0.291 to 0.311 V | 0.286 to 0.304 V | 0.260 to 0.273 V | 0.248 to 0.256 V |
+| largest v2 from cycle 32, differential, +-0.6 pF | 0.227 to 0.305 V | 0.255 to 0.283 V | 0.157 to 0.175 V | 0.789 to 0.989 V |
+| largest v1 and v2, differential, +-1 pF | 1.18 V, 1.74 V | 1.17 V, 1.72 V | 1.22 V, 1.77 V | 1.11 V, 1.62 V |
 
-These come from `make overload` (transistors extracted, model with its
-parameters simulated at each corner). In the model at tt the loop overloads
-from about 0.7 pF, and a press of 0.8 to 1.2 pF takes 21 to 36 cycles to
-recover (Measurements, section "Overload recovery").
+These come from `make overload` at commit 285fd9f, with the comb placed on
+each run's clock edges (transistors with the first integrator extracted,
+model with its parameters simulated at each corner), as Measurements,
+section "Overload recovery", records.
 
 ### Signal band (model)
 
@@ -247,13 +252,14 @@ widened by 2 mV) after the cycles below. The same run waits the procedure's
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cycles to the steady envelopes (at most 48) | 25 | 27 | 21 |
+| cycles to the steady envelopes (at most 48) | 24 | 28 | 21 |
 | first count after the 64-cycle wait (0.73 to 0.77) | 0.7422 | 0.7461 | 0.7461 |
 | summing-node common mode during the start | 0.33 to 1.21 V | 0.36 to 1.24 V | 0.33 to 1.13 V |
 | second OTA's input range | 0.68 to 1.15 V | 0.69 to 1.21 V | 0.68 to 1.10 V |
 
 These come from `signoff sim signoff/kaycapsigma.toml powerup --corner
-tt,ss_cold,ff_hot -j 3` (extracted) and `make ota2-input` (schematic). The
+tt,ss_cold,ff_hot` at commit 285fd9f (extracted first integrator) and `make
+ota2-input` (schematic). The
 input range is where the second OTA's differential gain stays at least 0.9 of
 its value at VCM and its tail stays in saturation. The start takes the
 summing nodes about 0.35 V below that range for the first cycle or two, where

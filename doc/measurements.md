@@ -2,7 +2,10 @@
 
 These figures come from the schematic of every block, with the first
 integrator extracted from its layout where a section says so. Each one names
-the command that made it.
+the command that made it. The configurations that only make targets run
+(the crossings, the +0.5 pF full-scale run, the merge check and the
+comparator offset) were moved into characterization/ after some of these
+runs, and the commands name their present paths.
 
 ## Size
 
@@ -361,7 +364,7 @@ lies above them and the clean threshold below.
 #### Comparator offset
 
 The comparator_offset bench gives the datasheet's comparator offset (`make
-comparator-offset`, which runs `signoff sim offset/comparator.toml
+comparator-offset`, which runs `signoff sim characterization/comparator_offset.toml
 comparator_offset --corner tt,ss_cold,ff_hot --samples 5 -j 4`, schematic).
 It strobes the comparator every 100 ns with ideal P1 and P1DB, through the
 35 kOhm and 0.79 pF of the comparator bench, while the input ramps from -45
@@ -556,7 +559,7 @@ configuration keeps Magic's netlist.
 `make merge-check` runs the modulator at +0.25 pF for 40 cycles from a
 determinate start on both netlists at each corner, with reltol=1e-4, and
 compares the bit and v1 and v2 3 ns before every clock edge (bench
-merge_check of merge/check.toml, run by scripts/merge_check.py):
+merge_check of characterization/merge_check.toml, run by scripts/merge_check.py):
 
 | corner | bits differing of 41 | largest v1 difference | largest v2 difference | CPU, merged over Magic's |
 |---|---|---|---|---|
@@ -619,7 +622,7 @@ balance 0.1581) and 0.160 V at +0.5 pF (0.8439, 0.8418), and v2 0.109 V and
 0.142 V. The -0.5 pF run is CI's (`signoff sim signoff/kaycapsigma.toml
 fullscale --corner tt` at commit a0c6352, 266 s of ngspice time). The +0.5 pF run holds only
 rows of the project's own (v1_swing_p050 and decisions_p050), so it left CI
-and is made by `make fullscale-p050` (fullscale/p050.toml, 279 s). The
+and is made by `make fullscale-p050` (characterization/fullscale_p050.toml, 279 s). The
 settled v1 takes levels 17 mV apart. In the trapezoidal -0.5 pF run at
 reltol=1e-3 its mean was -0.072 V,
 the level that the second integrator's feedback holds, its standard deviation
@@ -643,7 +646,7 @@ They were made with
 `signoff sim signoff/kaycapsigma.toml ota1_dc --corner tt,ss_cold,ff_hot --at swing=0.38,0.40`,
 the same with `--corner ff_hot --at vdd=1.62,swing=0.38,0.40` and
 `--corner ss_cold --at temp=85,swing=0.38,0.40`, and
-`signoff sim crossings/crossings.toml ota1_dc --at swing=0.38,0.40` at the four
+`signoff sim characterization/crossings.toml ota1_dc --at swing=0.38,0.40` at the four
 crossings, on the extracted first integrator. Over 0.40 V the fast, hot
 crossing with high resistors and capacitors misses at 1.62 V, so the range
 stops at 0.38 V.
@@ -748,7 +751,7 @@ within the route's 60 fF to ground.
 the first integrator extracted). It read 21, 25 and 38 cycles at
 ss_hot_low_vdd, ff_hot_low_vdd and ss_cold_rc_low, and 64 of its 64 cycles at
 ff_hot_rc_high. The same bench run for 160 cycles (`signoff sim
-crossings/crossings.toml powerup --corner ff_hot_rc_high,ff_hot --at
+characterization/crossings.toml powerup --corner ff_hot_rc_high,ff_hot --at
 cycles=160 -j 2`) shows why. At ff_hot_rc_high all three common modes lie
 within 2 mV of rest by cycle 25, but from cycle 60 the second OTA's
 summing-node common mode, which only the charge on its plates sets, swings
@@ -768,30 +771,39 @@ Each cycle's common modes are read at the end of phase 2. The steady
 envelope of each common mode is its range over the last third of the run
 (cycles 215 to 320), widened by 2 mV, and the count is the last cycle
 outside the envelopes before the first 32 cycles wholly inside them. A run
-whose last third still drifts gives no figure. The figures below are from
-the extracted first integrator with every other cell from its schematic, by
+whose last third still drifts gives no figure. The bench places the loop
+benches' comb on its own clock edges in a short run of three cycles after
+the ramp. The figures below are from the extracted first integrator with
+every other cell from its schematic, by
 
-    signoff sim signoff/kaycapsigma.toml powerup --corner tt,ss_cold,ff_hot -j 3
+    signoff sim signoff/kaycapsigma.toml powerup modulator --corner tt,ss_cold,ff_hot -j 4
+
+at commit 285fd9f, with the overload runs beside them (eight runs on eight
+cores).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cycles to the steady envelopes (row powerup_settle, at most 48) | 25 | 27 | 21 |
+| cycles to the steady envelopes (row powerup_settle, at most 48) | 24 | 28 | 21 |
 | first count after the 64-cycle wait (row test_high_first, 0.73 to 0.77) | 0.7422 | 0.7461 | 0.7461 |
 | ones of that count | 190 of 256 | 191 | 191 |
-| summing-node common mode's envelope, from VCM | -5.65 to -5.22 mV | -6.34 to -6.24 mV | +0.10 to +3.28 mV |
-| first integrator's output common mode's envelope | +0.76 to +1.12 mV | +1.78 to +1.91 mV | -4.01 to -2.10 mV |
-| second integrator's output common mode's envelope | +0.06 to +0.79 mV | +0.50 to +0.69 mV | -11.30 to -6.35 mV |
-| largest later reading beyond an envelope and its margin | 3.38 mV | none | none |
+| summing-node common mode's envelope, from VCM | -8.15 to -4.79 mV | -6.35 to -6.24 mV | +0.20 to +3.28 mV |
+| first integrator's output common mode's envelope | +0.33 to +1.10 mV | +1.78 to +1.91 mV | -4.03 to -2.11 mV |
+| second integrator's output common mode's envelope | -5.32 to +0.95 mV | +0.50 to +0.68 mV | -11.30 to -6.35 mV |
+| largest later reading beyond an envelope and its margin | none | 2.33 mV | none |
 | summing-node common mode, lowest and highest from the first CLK edge | 0.333 to 1.207 V | 0.355 to 1.243 V | 0.333 to 1.126 V |
-| load gates LG1 and LG2 at the end of the run | 0.621 V | 0.382 to 0.384 V | 0.867 to 0.869 V |
-| ngspice time of the run | 232 s | 223 s | 228 s |
+| load gates LG1 and LG2 at the end of the run | 0.621 to 0.622 V | 0.382 to 0.384 V | 0.867 to 0.869 V |
+| comb placed on P1's rise and P1DB's fall | 31.31 and 47.77 ns | 46.12 and 70.49 ns | 25.02 and 37.15 ns |
+| time of the run, from its deck to its log's last line | 226 s | 209 s | 209 s |
 
-The three runs ran side by side with up to three other ngspice jobs on the
-machine, 683 s (11.4 CPU minutes) in all, against 93 s for the 64-cycle
-runs without the comb in the CI run of commit a71d84a. The bench stays in
-CI. The lowest summing-node common mode comes within half a cycle of the
-first CLK edge and the highest in cycle 6. Read at the end of phase 2, the
-summing nodes sit at 0.483, 0.475 and 0.492 V after cycle 1, and at every
+The three runs took 644 s of wall time on one core each, against 93 s for
+the 64-cycle runs without the comb in the CI run of commit a71d84a, so the
+bench stays in CI. With the fixed comb of commit 8298e59 (the first cut of
+this measure, `signoff sim signoff/kaycapsigma.toml powerup --corner
+tt,ss_cold,ff_hot -j 3`, recorded at commit d7b32c9) the same bench read 25, 27 and 21
+cycles, the same first counts, and took 683 s. The lowest summing-node
+common mode comes within half a cycle of the first CLK edge and the highest
+in cycle 6. Read at the end of phase 2, the summing nodes sit at 0.483,
+0.475 and 0.492 V after cycle 1 (the run recorded at commit d7b32c9), and at every
 later cycle within the second OTA's input range below (from 0.683 V after
 cycle 2 at ss_cold).
 
@@ -799,8 +811,9 @@ The first count of this measure took the last cycle outside the envelopes
 over the whole run, and read 188 cycles at tt (27 and 21 at the others),
 because the test-mode pattern moved the second integrator's output common
 mode by about 5 mV at cycles 116, 162 and 186 and the last third held no
-such state (doc/failures/powerup-rare-states.md). At tt such a reading lies
-3.38 mV beyond its widened envelope after the count. The crossings have not
+such state (doc/failures/powerup-rare-states.md). Such a reading lay
+3.38 mV beyond its widened envelope at tt with the fixed comb, and 2.33 mV
+at ss_cold with the placed comb (later_beyond_mv). The crossings have not
 been rerun with the new count, so the crossing's 64 (above) still stands in
 signoff/pending.
 
@@ -904,53 +917,72 @@ drift of 1.45 mV. Every row of these runs is met.
 
 ## Overload recovery
 
-`make overload` presses the sensor to +0.6 pF (or -0.6 pF) for 64 cycles
+`make overload` presses the sensor to +0.6, -0.6, +1 and -1 pF for 64 cycles
 and releases it to +0.25 pF (or -0.25 pF), 288 cycles in all, with the loop
-benches' start and comb (benches/overload.spice). Each sensor side is a
-fixed capacitor plus 0.35 pF through a switch (ngspice sw, 10 Ohm on,
-1 TOhm off). On the side whose capacitance falls at release the switch
-opens, and on the other it closes, in the middle of phase 1 of cycle 64,
-when the sensor charges to its reference through 2 kOhm in a few ns. Each
-cycle's bit is read in phase 2 and v1 and v2 at its end. The reference is
-the same run's density over its last 128 cycles. The recovery is the first
-cycle after the release from which every 32-cycle window lies within 1.5
-counts of the reference: one count, and half a count because a window's
-count is whole and the reference's is not. Windows of a steady run lie up
-to 1.25 counts from their mean, so a bound of one count read steady windows
-at ss_cold and ff_hot as unrecovered. The largest v1 and v2 are differential
-and taken from cycle 32 on, after the start, and again after the release.
+benches' start and comb (benches/overload.spice, its one parameter press
+signed). Each sensor side is a fixed capacitor plus the step through a
+switch (ngspice sw, 10 Ohm on, 1 TOhm off). On the side whose capacitance
+falls at release the switch opens, and on the other it closes, in the middle
+of phase 1 of cycle 64, when the sensor charges to its reference through
+2 kOhm in a few ns. Each cycle's bit is read in phase 2 and v1 and v2 at its
+end. The reference is the same run's density over its last 128 cycles. The
+recovery is the first cycle after the release from which every 32-cycle
+window lies within 1.5 counts of the reference: one count, and half a count
+because a window's count is whole and the reference's is not. Windows of a
+steady run lie up to 1.25 counts from their mean, so a bound of one count
+read steady windows at ss_cold and ff_hot as unrecovered
+(doc/failures/overload-window-count.md). The largest v1 and v2 are
+differential and taken from cycle 32 on, after the start, and again after
+the release.
 
 The model runs the same stimulus (model/overload.py, the harness's
 step_cycle and step_offset), with its parameters simulated at each corner as
-the modulator bench's agreement step does. The transistor runs are the
-extracted first integrator at tt (`signoff sim characterization/overload.toml
-overload --corner tt --at side=1,-1 -j 2`, 204 and 205 s of ngspice time);
-the model runs are `signoff sim characterization/overload.toml overload_model
---corner tt,ss_cold,ff_hot -j 3`. The table is the output of
-`python3 scripts/overload_table.py`, which make overload prints.
+the modulator bench's agreement step does. The runs are `make overload` at
+commit 285fd9f, with the comb placed on each run's clock edges: the
+transistors (extracted first integrator) at tt by `signoff sim
+characterization/overload.toml overload --corner tt --at
+press=0.6p,-0.6p,1p,-1p -j 4`, four side by side, and the model by `signoff
+sim characterization/overload.toml overload_model --corner tt,ss_cold,ff_hot
+-j 3`. The table is the output of `python3 scripts/overload_table.py`, which
+make overload prints.
 
 | run | density pressed | reference density | recovery (cycles) | largest v1 | largest v2 | largest v1 after release | largest v2 after release |
 |---|---|---|---|---|---|---|---|
-| transistors, tt, +0.6 to +0.25 pF | 0.9048 | 0.6719 | 0 | 0.293 V | 0.282 V | 0.226 V | 0.138 V |
-| transistors, tt, -0.6 to -0.25 pF | 0.0952 | 0.3281 | 0 | 0.293 V | 0.274 V | 0.233 V | 0.149 V |
-| model, tt, +0.6 to +0.25 pF | 0.9048 | 0.6719 | 0 | 0.304 V | 0.283 V | 0.227 V | 0.148 V |
-| model, tt, -0.6 to -0.25 pF | 0.0794 | 0.3203 | 0 | 0.286 V | 0.255 V | 0.235 V | 0.154 V |
-| model, ss_cold, +0.6 to +0.25 pF | 0.8730 | 0.6484 | 0 | 0.260 V | 0.157 V | 0.224 V | 0.146 V |
-| model, ss_cold, -0.6 to -0.25 pF | 0.1587 | 0.3516 | 0 | 0.273 V | 0.175 V | 0.273 V | 0.175 V |
-| model, ff_hot, +0.6 to +0.25 pF | 0.9683 | 0.6953 | 0 | 0.256 V | 0.789 V | 0.242 V | 0.171 V |
-| model, ff_hot, -0.6 to -0.25 pF | 0.0476 | 0.3047 | 0 | 0.248 V | 0.989 V | 0.248 V | 0.166 V |
+| transistors, tt, +0.6 pF | 0.9048 | 0.6719 | 0 | 0.311 V | 0.305 V | 0.239 V | 0.159 V |
+| transistors, tt, -0.6 pF | 0.1111 | 0.3281 | 0 | 0.291 V | 0.227 V | 0.234 V | 0.167 V |
+| transistors, tt, +1 pF | 0.9841 | 0.6719 | 30 | 1.176 V | 1.736 V | 1.129 V | 1.736 V |
+| transistors, tt, -1 pF | 0.0159 | 0.3281 | 36 | 1.176 V | 1.736 V | 1.129 V | 1.736 V |
+| model, tt, +0.6 pF | 0.9048 | 0.6719 | 0 | 0.304 V | 0.283 V | 0.227 V | 0.148 V |
+| model, tt, -0.6 pF | 0.0794 | 0.3203 | 0 | 0.286 V | 0.255 V | 0.235 V | 0.154 V |
+| model, tt, +1 pF | 0.9841 | 0.6719 | 36 | 1.165 V | 1.720 V | 1.165 V | 1.720 V |
+| model, tt, -1 pF | 0 | 0.3281 | 36 | 1.165 V | 1.720 V | 1.165 V | 1.720 V |
+| model, ss_cold, +0.6 pF | 0.8730 | 0.6484 | 0 | 0.260 V | 0.157 V | 0.224 V | 0.146 V |
+| model, ss_cold, -0.6 pF | 0.1587 | 0.3516 | 0 | 0.273 V | 0.175 V | 0.273 V | 0.175 V |
+| model, ss_cold, +1 pF | 1 | 0.6562 | 28 | 1.221 V | 1.772 V | 1.221 V | 1.772 V |
+| model, ss_cold, -1 pF | 0.0159 | 0.3438 | 28 | 1.221 V | 1.772 V | 1.221 V | 1.772 V |
+| model, ff_hot, +0.6 pF | 0.9683 | 0.6953 | 0 | 0.256 V | 0.789 V | 0.242 V | 0.171 V |
+| model, ff_hot, -0.6 pF | 0.0476 | 0.3047 | 0 | 0.248 V | 0.989 V | 0.248 V | 0.166 V |
+| model, ff_hot, +1 pF | 1 | 0.6953 | 33 | 1.107 V | 1.623 V | 1.107 V | 1.623 V |
+| model, ff_hot, -1 pF | 0.0159 | 0.3047 | 33 | 1.107 V | 1.623 V | 1.107 V | 1.623 V |
 
-At +-0.6 pF the loop stays stable, so the density is back within the
-bound from the first window after the release, on the transistors and on the
-model at every corner. The pressed density counts cycles 1 to 63. At ff_hot, where the MIM capacitors are at their low end
-and CFB1 with them, 0.6 pF lies near the top of the loop's range, and v2
-reaches 0.8 to 1.0 V differential while pressed (the largest v2 after release is 0.17 V). For context, the model at
-tt with deeper presses (`python3 model/overload.py --again
-build/signoff/overload/model/spec/overload_model/tt --over 0.7e-12`, and
-0.8, 0.9, 1.0 and 1.2 pF) recovered in 0 and 9 cycles at 0.7 pF (positive
-and negative), 21 at 0.8 pF, 34 and 27 at 0.9 pF, 36 at 1.0 pF and 29 at
-1.2 pF, with v2 at 1.1 to 1.75 V differential. Those presses were not run on
-the transistors, and the model's OTA staircase is not measured that far.
+At +-0.6 pF the loop stays stable, so the density is back within the bound
+from the first window after the release, on the transistors and on the
+model at every corner. The pressed density counts cycles 1 to 63. At ff_hot,
+where the MIM capacitors are at their low end and CFB1 with them, 0.6 pF
+lies near the top of the loop's range, and v2 reaches 0.8 to 1.0 V
+differential while pressed (the largest v2 after release is 0.17 V). At
++-1 pF both integrators clip (v1 at about 1.18 V and v2 at about 1.74 V
+differential, both outputs near the rails), the stream is all ones or all
+zeros but for a few cycles, and the loop takes 30 and 36 cycles on the
+transistors and 28 to 36 in the model to return. The model recovers within
+6 cycles of the transistors at tt. An earlier run of the same transistor
+decks with the fixed comb of the loop checks' first cut (commit 0e55597)
+read 29 and 30 cycles at +-1 pF and the same 0 at +-0.6 pF, so the count
+moves by a few cycles with the step pattern. For context, the model at tt
+with other presses (`python3 model/overload.py --again FOLDER --over P` at
+commit ca33411, whose script took one press as --over) recovered in 0 and 9 cycles at
+0.7 pF (positive and negative), 21 at 0.8 pF, 34 and 27 at 0.9 pF and 29 at
+1.2 pF.
 
 ## Bit-stream driver
 
