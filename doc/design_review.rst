@@ -350,3 +350,111 @@ and the run that covers it.
        later, and the bit is read while CLK is low, so the kit's netlist is
        kept.
      - make bs-driver (doc/measurements.md, "Bit-stream driver").
+
+Review of the trusted figures
+-----------------------------
+
+The released project was run as CI runs it, and two reviewers then worked on
+copies of it: one read the loop benches, their measures and the second
+integrator, and ran a modulator run and two short test-mode samples with v2
+saved, and one ran short copies of the modulator and test-mode decks side by
+side under other combs and tolerances. The rows below are their findings,
+with the fix in this release and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - N1
+     - The decision count skipped every decision within 40 mV of zero, a band
+       wide enough for the comparator's offset, in the modulator runs too,
+       which have no mismatch. A latch that kept the old bit against 13.1 and
+       14.1 mV of v2 (doc/failures/comb-pitch.md) passed it, and 60 to 67 %
+       of the decisions lay inside the band, unchecked.
+     - serious
+     - Each loop run is judged against its own threshold. The decision
+       measure prints the highest held v2 decided as a zero, the lowest
+       decided as a one, and their overlap, over every counted decision. A
+       comparator with any offset keeps the overlap near zero or below, and
+       a kept bit makes it as large as the v2 it was kept against. A run
+       with no decision of one kind gives no figure. The bound, 3 mV, is
+       the largest overlap of the clean runs (-0.3 mV) plus the comparator's
+       hysteresis (1.1 mV) and the drift of v2 before the strobe on both
+       sides (2 x 1.0 mV), under half the kept bit's 13 mV. The check caught
+       three combs on the way that let a time step decide a few mV of v2
+       either way (doc/failures/comb-phase.md and comb-edge-spread.md).
+     - rows decision_overlap_p025 (every corner), decision_overlap_m050 and
+       testmode_decision_overlap (all 15 test-mode runs), and
+       decision_overlap_p050 (make fullscale-p050); the known-answer cases
+       decisions_known (a clean threshold at +8 mV reads -4 mV),
+       decisions_kept_bit (the kept bit at -13.1 mV reads +11.1 mV, above
+       the bound) and decisions_one_kind (fails).
+   * - N2
+     - The powerup bench had no comb, so the bit pattern that the summing
+       nodes' common mode follows was simulated with the steps that corrupt
+       decisions.
+     - serious
+     - The powerup bench places the loop benches' comb on its own clock
+       edges after the ramp.
+     - row powerup_settle at every corner.
+   * - N3
+     - The powerup row took the last cycle outside 5 mV of the mean of
+       cycles 49 to 64, so a steady swing with the bit pattern read as not
+       settled (44 of 48 at ff_hot, 64 at a crossing). Its failure note said
+       the second integrator's summing nodes had no path to VCM. The second
+       OTA's input range against the start's excursion was not known.
+     - serious
+     - The row reads the start against each common mode's steady envelope,
+       its range over the last third of a 320-cycle run widened by 2 mV: the
+       count is the last cycle outside before the first 32 cycles wholly
+       inside. The same run waits the TEST procedure's 64 cycles and judges
+       the tester's first 256-cycle count. The failure notes give CS2's
+       switched-capacitor path to VCM (about 3 MOhm). make ota2-input
+       sweeps the second OTA's input common mode. Its range (0.68 to 1.10 V
+       at its narrowest) does not hold the start, which takes the summing
+       nodes about 0.35 V below it for a cycle or two with the tail nearly
+       off, so no row holds the range, and the datasheet gives both.
+     - rows powerup_settle (24, 28 and 21 cycles at tt, ss_cold and ff_hot)
+       and test_high_first (0.7422 to 0.7461) at every corner; make
+       ota2-input. The crossings were not rerun with the new count
+       (signoff/pending).
+   * - N4
+     - The loop benches' start set the latch and the integrators, but left
+       the common-mode feedback's load gates and storage plates to leakage
+       (about 0.90 V against 0.62 V at rest at tt).
+     - moderate
+     - benches/start.spice starts the load gates and the plates joined to
+       them at VDD - 1.18 V, within 0.07 V of rest at every corner, and the
+       sensing plates at VCM. The modulator bench prints its common modes,
+       v1 and the load gates over the first and last 32 counted cycles.
+     - the modulator bench's first and last windows (output common modes
+       within 0.02 mV of each other at every corner at commit 285fd9f).
+   * - N5
+     - The band's two comments disagreed (mean plus three sigma plus 2.5 mV
+       in the measure, three sigma about the mean in the offset run), and
+       three sigma from five samples is uncertain by about a third.
+     - minor
+     - The band is gone. The comparator offset run is the datasheet's
+       figure, and its words and the decision measure's agree.
+     - reading; make comparator-offset.
+   * - N6
+     - The fixed comb's 0.5 ns window ended at 48 ns after CLK, under 1 ns
+       after P1's rise at ss_cold, and mismatch and the step pattern move
+       the edges by up to 1.8 ns.
+     - serious
+     - Every loop bench (modulator, fullscale, testmode, powerup) and the
+       overload run place the comb from their own run: two short runs of
+       three cycles read P1's rise and P1DB's fall, alterparam and reset
+       move the comb there (the sample's mismatch is kept), and the counted
+       run follows. Corners lie 0.1 ns apart from 2 ns before to 3 ns after
+       P1's rise and 0.5 ns on to 4 ns either side, and 1 ns apart over
+       4 ns either side of P1DB's fall. The counting measures run after the
+       counted run, so no short run fails a measure.
+     - comb_p1_at_ns and comb_p1db_at_ns in every loop run; the side-by-side
+       runs against the fixed comb and the CPU table (doc/measurements.md,
+       "Time-step comb of the loop benches" and "CI").

@@ -156,8 +156,10 @@ edge, and the edge moves by up to 1.5 ns with the bit pattern after the
 cycle where it is read (doc/failures/comb-edge-spread.md).
 Around P1DB's fall they lie 1 ns apart over 4 ns either side, with the edge
 midway between two. Every loop bench also starts from a stated condition
-(benches/start.spice): the latch holds a zero, and both integrators' summing
-nodes and outputs start at VCM.
+(benches/start.spice): the latch holds a zero, both integrators' summing
+nodes and the first integrator's outputs start at VCM, v2 at +10 mV, and the
+common-mode feedback's storage nodes near rest (section "Start of the loop
+benches").
 
 Each bench places the comb in its .control block (benches/place_comb.spice).
 A short transient of three cycles reads P1's rise and P1DB's fall through
@@ -186,21 +188,50 @@ A short transient with its reset took 1.5 s and 0.16 s at tt (`rusage` in
 a copy of the tt deck with the first placed comb below), so the placement
 costs about 3 s of a run of about 190 s.
 
-The placed comb was compared with the fixed comb of commit 8298e59 on short
-runs of 96 cycles (32 settling, 64 counted) of the modulator at each CI
-corner and 128 cycles of testmode sample 1 at ss_cold, at commit 1d3a3a0,
-whose comb had its 0.1 ns corners from 0.5 ns before to 1.5 ns after P1's
-rise only. The comparison was not repeated with the wider fine corners of
-commit 124c750.
-Each pair was written by `python3 scripts/comb_pair.py write RUN.sp
-modulator FOLDER 32 64 8298e59` from the deck that `signoff sim
-signoff/kaycapsigma.toml modulator --corner tt,ss_cold,ff_hot --at count=8
--j 3` writes, and for testmode with 32 and 32 from the deck of `signoff sim
-signoff/kaycapsigma.toml testmode --corner tt,ss_cold --samples 2 --at
-count=4 -j 4`. Each pair ran as `/usr/bin/time -f %U ngspice -b -r old.raw
-old.sp` and `ngspice -b new.sp` side by side on one thread each, four at a
-time, and was read by `python3 scripts/comb_pair.py compare FOLDER 1 95`
-(1 127 for testmode). The time is ngspice's user CPU.
+The final placed comb (commit 124c750, with the start of v2 at +10 mV) was
+compared with the fixed comb on short runs of 96 cycles (32 settling, 64
+counted) of the modulator at each CI corner and 128 cycles of testmode
+sample 1 at ss_cold. The fixed comb's decks are the benches of commit
+ca33411, which have the fixed comb and the storage nodes' start, with the
+same start of v2 written in. Each pair was written by `python3
+scripts/comb_pair.py write RUN.sp modulator FOLDER 32 64 ca33411` from the
+deck that `signoff sim signoff/kaycapsigma.toml modulator --corner
+tt,ss_cold,ff_hot --at count=8 -j 3` writes, and for testmode with 32 and 32
+from the deck of `signoff sim signoff/kaycapsigma.toml testmode --corner
+ss_cold --samples 2 --at count=4 -j 2`. The eight runs ran side by side on
+one thread each as `/usr/bin/time -f %U ngspice -b -r old.raw old.sp` and
+`ngspice -b new.sp`, and were read by `python3 scripts/comb_pair.py compare
+FOLDER 1 95` (1 127 for testmode). The time is ngspice's user CPU.
+
+| run | bits that differ | decisions against v2 at the strobe, fixed and placed comb | user CPU, fixed and placed comb | ratio |
+|---|---|---|---|---|
+| modulator, tt, 96 cycles | 26, from cycle 15 | 5 (at -1.95 to +4.71 mV) and 1 (at +0.16 mV) | 86.0 s, 79.8 s | 0.93 |
+| modulator, ss_cold, 96 cycles | none | none | 79.2 s, 76.4 s | 0.96 |
+| modulator, ff_hot, 96 cycles | none | none | 87.3 s, 81.6 s | 0.94 |
+| testmode, ss_cold, sample 1, 128 cycles | none | 5 and 5, the same cycles | 103.0 s, 97.7 s | 0.95 |
+
+At ss_cold and ff_hot and in the test-mode sample every bit is the same. At
+tt the fixed comb decided cycle 15 against +4.71 mV of v2 and four more
+cycles against 1.89 to 4.56 mV of either sign, so its stream left the
+placed comb's, which decided only cycle 52 against +0.16 mV, within the
+comparator's hysteresis. Both streams hold 63 ones. The test-mode decisions
+against v2 lie at +0.34 to +8.06 mV, where the sample's comparator offset
+puts its threshold. The 0.1 ns corners that the overlap check called for
+cost most of what the placed window saves: the final comb takes 0.93 to 0.96
+of the fixed comb's CPU, against 0.79 to 0.87 for the comb of commit 1d3a3a0
+below, whose fine corners spanned 2 ns.
+
+The same comparison with the start that held v2 at zero (both sides at VCM)
+gave the same result at ff_hot and in the test-mode sample, and at ss_cold
+differed in cycles 1 to 4, where the first decision fell on v2 of 0.00 mV,
+and again in cycles 84 to 89 with no decision against v2 in either stream
+(doc/failures/first-decision-at-zero.md).
+
+#### Comparison with the comb of commit 1d3a3a0
+
+That comb had its 0.1 ns corners from 0.5 ns before to 1.5 ns after P1's
+rise, with v2 starting at zero. It was compared the same way, against the
+fixed comb of commit 8298e59.
 
 | run | bits that differ | decisions against v2 at the strobe, fixed and placed comb | user CPU, fixed and placed comb | ratio |
 |---|---|---|---|---|
@@ -208,16 +239,6 @@ time, and was read by `python3 scripts/comb_pair.py compare FOLDER 1 95`
 | modulator, ss_cold, 96 cycles | none | 2 and 2, the same cycles | 73.7 s, 60.7 s | 0.82 |
 | modulator, ff_hot, 96 cycles | none | none | 81.5 s, 71.3 s | 0.87 |
 | testmode, ss_cold, sample 1, 128 cycles | none | 8 and 8, the same cycles | 104.1 s, 81.8 s | 0.79 |
-
-Every counted bit is the same. At tt the fixed comb decided cycle 9 as a one
-against -3.04 mV of v2 and cycle 22 as a zero against +4.50 mV, and the
-placed comb decided both with v2. The streams met again at cycle 30. Both
-combs decide cycle 2 against about +100 mV of v2 at tt and ss_cold, before
-the loop runs, and cycle 1 at ss_cold on v2 of 0.00 mV (the start holds both
-sides of v2 at VCM, doc/failures/first-decision-at-zero.md). The testmode
-decisions against v2 lie at +0.4 to +8.2 mV, where the sample's comparator
-offset puts its threshold (its decision_zero_max_mv and decision_one_min_mv
-read +5.4 and +11.0 mV in the 128 cycles).
 
 #### Earlier placed combs
 

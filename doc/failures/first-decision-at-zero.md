@@ -16,7 +16,7 @@ then takes another bit pattern with the same averages. At tt and ss_cold the
 first decision went the same way in both runs.
 
 ## Fix
-Not made here, because every loop figure would move. A start with v2 held a
-few millivolts off zero would make the first decision determinate. Until
-then, compare two step settings on bits only after checking that the first
-decision went the same way.
+benches/start.spice now starts v2 at +10 mV (each side 5 mV from VCM), so
+the first decision is a one whatever the steps. The short runs against the
+fixed comb were made again with this start (doc/measurements.md, Time-step
+comb of the loop benches).
