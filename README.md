@@ -174,7 +174,7 @@ corner for the datasheet (both outside CI):
     make fullscale-p050
     make comparator-offset
 
-Press the sensor to +-0.6 pF for 64 cycles and release it to +-0.25 pF, on
+Press the sensor to +-0.6 and +-1 pF for 64 cycles and release it to +-0.25 pF, on
 the transistors at tt and on the model at three corners, or sweep the second
 OTA's input common mode at every corner (both outside CI):
 
@@ -222,6 +222,7 @@ from the run:
 | scripts/merge_check.py | the script of make merge-check |
 | scripts/crossings_report.py | writes doc/crossings.md from the run of make crossings |
 | scripts/overload_table.py | prints the transistors' and the model's overload recovery side by side for make overload |
+| scripts/comb_pair.py | writes and compares a loop deck with the placed comb and the same deck with an earlier commit's fixed comb |
 | scripts/strobe_decisions.py | checks each decision of a saved loop run against v2 at P1's rise |
 | scripts/dp_xp_coupling.py | make coupling: extracts copies of the first integrator's layout to split its DP to XP coupling |
 | doc/ | datasheet, the model and decimator guides, design review, measurements, crossings, the layout picture and the model's plots with their scripts, and the notes on design failures |
