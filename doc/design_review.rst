@@ -385,7 +385,8 @@ with the fix in this release and the run that covers it.
        with no decision of one kind gives no figure. The bound, 3 mV, is
        the largest overlap of the clean runs (-0.3 mV) plus the comparator's
        hysteresis (1.1 mV) and the drift of v2 before the strobe on both
-       sides (2 x 1.0 mV), under half the kept bit's 13 mV. The check caught
+       sides (2 x 1.0 mV), under half the kept bit's 13 mV. In the CI run
+       of commit 2fd6792 the 19 loop runs read -2.11 to +1.02 mV. The check caught
        three combs on the way that let a time step decide a few mV of v2
        either way (doc/failures/comb-phase.md and comb-edge-spread.md).
      - rows decision_overlap_p025 (every corner), decision_overlap_m050 and
@@ -432,8 +433,11 @@ with the fix in this release and the run that covers it.
        them at VDD - 1.18 V, within 0.07 V of rest at every corner, and the
        sensing plates at VCM. The modulator bench prints its common modes,
        v1 and the load gates over the first and last 32 counted cycles.
-     - the modulator bench's first and last windows (output common modes
-       within 0.02 mV of each other at every corner at commit 285fd9f).
+     - the modulator bench's first and last windows in the CI run of commit
+       2fd6792: the output common modes within 0.01 mV of each other at tt
+       and ff_hot, and 0.10 and 0.81 mV at ss_cold, where the bit pattern
+       moves the second integrator's by a few mV; the load gates within
+       0.01 mV.
    * - N5
      - The band's two comments disagreed (mean plus three sigma plus 2.5 mV
        in the measure, three sigma about the mean in the offset run), and

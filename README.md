@@ -34,7 +34,7 @@ TEST TPOL  | pair, DAC1|  DP DN  | CFB1, CMFB  |      | CFB2, CMFB  |      | SR 
 ## Results
 
 Every figure below comes from one run of `make check` in a fresh clone by
-`.ci/run` (commit a71d84a), which ran `signoff run signoff/kaycapsigma.toml`
+`.ci/run` (commit 2fd6792), which ran `signoff run signoff/kaycapsigma.toml`
 and `signoff run signoff/integrator1.toml` side by side. In the kaycapsigma
 rows the first integrator is simulated from its extracted layout
 (capacitance only, its parallel fingers merged by make merged) and every
@@ -49,26 +49,27 @@ tt,ss_cold,ff_hot` (commit f1d5e42).
 
 | figure | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| density at +0.25 pF (design 0.675) | 0.645 to 0.705 | extracted | 0.6719 | 0.6562 | 0.6874 |
-| the same from the charge balance over the same cycles | | extracted | 0.6709 | 0.6558 | 0.6882 |
+| density at +0.25 pF (design 0.675) | 0.645 to 0.705 | extracted | 0.6682 | 0.6561 | 0.6874 |
+| the same from the charge balance over the same cycles | | extracted | 0.6710 | 0.6557 | 0.6882 |
 | peak SNDR in 1 kHz, 65,536 samples, mean noise of 16 seeds | at least 76 dB | model | | 86.5 dB | 85.5 dB |
 | spread of one record's SNDR at the peak | | model | | 0.49 dB | 0.60 dB |
 | THD at -6 dBFS, 101.6 Hz, noise off | at most -76 dBc | model | | -100.7 dBc | -101.4 dBc |
 | in-band input noise in the 121 counted bins, estimate from .noise and kT/C | | model parameters | 16.4 aF | 15.6 aF | 17.3 aF |
-| model against transistors, density at +0.25 pF (density_error) | at most 0.016 | model and extracted | 0.0001 | 0.0038 | 0.0079 |
+| model against transistors, density at +0.25 pF (density_error) | at most 0.016 | model and extracted | 0.0037 | 0.0038 | 0.0079 |
 | leak a cycle, transistors over model (model_leak) | 0.92 to 1.08 | model and extracted | 0.992 | 1.002 | 0.979 |
 | first OTA phase margin, differential | at least 60 deg | extracted | 85.1 deg | 86.4 deg | 84.7 deg |
 | | | schematic | 84.1 deg | 85.8 deg | 83.5 deg |
 | first OTA phase margin in its own fixture (integrator1_pm), bias from its schematic | at least 60 deg | extracted | 85.1 deg | 86.4 deg | 84.7 deg |
 | density at -0.5 pF | 0.12 to 0.18 | extracted | 0.1561 | | |
-| supply power, clocking included | at most 160 uW | extracted | 55.6 uW | 39.4 uW | 82.4 uW |
+| supply power, clocking included | at most 160 uW | extracted | 55.5 uW | 39.4 uW | 82.2 uW |
 | reference current from VREFP | | extracted | 6.4 uA | 6.7 uA | 6.1 uA |
-| TEST, TPOL low, 5 mismatch samples | 0.73 to 0.77 | extracted | 0.7423 to 0.7462 | 0.7423 to 0.7460 | 0.7385 to 0.7425 |
-| the same from the charge balance | | extracted | 0.7441 to 0.7451 | 0.7444 to 0.7455 | 0.7436 to 0.7448 |
-| TEST, TPOL high, 5 mismatch samples | 0.23 to 0.27 | extracted | 0.2539 to 0.2579 | 0.2538 to 0.2540 | 0.2538 to 0.2579 |
-| the same from the charge balance | | extracted | 0.2548 to 0.2563 | 0.2545 to 0.2559 | 0.2553 to 0.2569 |
-| decision overlap (highest held v2 decided as a zero less the lowest decided as a one), +0.25 pF, -0.5 pF and 15 TEST runs | at most 3 mV | extracted | -1.65 and -0.32 mV, TEST -1.13 to -0.02 mV | -0.33 mV, TEST -1.28 to +0.09 mV | -1.82 mV, TEST -1.69 to +0.70 mV |
-| cycles from a 1 us supply ramp to settled common modes, TEST high | at most 48 | extracted | 22 | 26 | 44 |
+| TEST, TPOL low, 5 mismatch samples | 0.73 to 0.77 | extracted | 0.7421 to 0.7460 | 0.7421 to 0.7462 | 0.7421 to 0.7460 |
+| the same from the charge balance | | extracted | 0.7442 to 0.7452 | 0.7431 to 0.7457 | 0.7435 to 0.7447 |
+| TEST, TPOL high, 5 mismatch samples | 0.23 to 0.27 | extracted | 0.2538 to 0.2579 | 0.2540 to 0.2579 | 0.2540 to 0.2579 |
+| the same from the charge balance | | extracted | 0.2547 to 0.2564 | 0.2545 to 0.2559 | 0.2553 to 0.2569 |
+| decision overlap (highest held v2 decided as a zero less the lowest decided as a one), +0.25 pF, -0.5 pF and 15 TEST runs | at most 3 mV | extracted | -0.26 and -1.75 mV, TEST -1.51 to +0.23 mV | -1.15 mV, TEST -1.06 to -0.25 mV | -0.44 mV, TEST -2.11 to +1.02 mV |
+| cycles from a 1 us supply ramp to the steady common-mode envelopes, TEST high | at most 48 | extracted | 24 | 28 | 21 |
+| TEST, TPOL low, first count after the 64-cycle wait from a 1 us supply ramp | 0.73 to 0.77 | extracted | 0.7422 | 0.7461 | 0.7461 |
 | first OTA phase margin, common mode | at least 60 deg | extracted | 91.1 deg | 91.9 deg | 92.2 deg |
 | second OTA phase margin, differential | at least 60 deg | extracted | 84.5 deg | 85.1 deg | 84.5 deg |
 | second OTA phase margin, common mode | at least 60 deg | extracted | 88.7 deg | 89.2 deg | 88.7 deg |
@@ -93,15 +94,17 @@ The supply power is judged at tt only, and the reference current is reported
 apart from it. The model's SNDR is taken from the mean noise power of 16
 seeds at each level, and peaks at the top of its sweep (-0.5 dBFS); the
 stretch rows (84 dB and -86 dBc) are met at both model corners. Every loop
-bench (modulator, fullscale, testmode) runs at reltol=1e-3 with a comb of
-breakpoints placed on its own clock edges, which only sets the time step, and
-starts from a stated initial condition. Each loop run prints the highest
-held v2 that it decided as a zero less the lowest that it decided as a one,
-which a comparator with any offset keeps small and a latch that keeps the old
-bit makes large. The decision-overlap row comes from `signoff sim` runs at
-commit 124c750, made before CI ran it (doc/measurements.md, Decision
-overlap). The full-scale run at +0.5 pF runs outside CI (make
-fullscale-p050). The first integrator's flatness is held over 0.38 V a side,
+bench (modulator, fullscale, testmode, powerup) runs at reltol=1e-3 with a
+comb of breakpoints placed on its own clock edges, which only sets the time
+step, and starts from a stated initial condition (the powerup bench from a
+supply ramp). Each loop run prints the highest held v2 that it decided as a
+zero less the lowest that it decided as a one, which a comparator with any
+offset keeps small and a latch that keeps the old bit makes large. The
+powerup run counts the cycles until the common modes lie within their steady
+envelopes, and judges the tester's first count after the TEST procedure's
+64-cycle wait. The full-scale run at +0.5 pF runs outside CI (make
+fullscale-p050), and so does the overload recovery (make overload, the
+datasheet's section "Overload recovery"). The first integrator's flatness is held over 0.38 V a side,
 and two of those rows hold it at fast-hot and 1.62 V and with slow
 transistors at 85 C, two crossings of the specification's ranges. The other
 crossings are in doc/crossings.md. The kaycapsigma run ended in SIGNOFF OPEN

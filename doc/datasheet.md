@@ -15,7 +15,7 @@ every figure below is raw.
 Each figure names the run that made it and whether it comes from the
 real-number model, from the schematics, or from the extracted layout of the
 first integrator with every other block from its schematic ("extracted"
-below). "The CI run of commit a71d84a" is the run that the README names.
+below). "The CI run of commit 2fd6792" is the run that the README names.
 
 ## Pins
 
@@ -88,15 +88,15 @@ These are the design values. The measured transfer at the corners follows.
 ### Transfer and power on transistors
 
 Extracted, 256 counted cycles after 32 settling cycles, from
-`signoff run signoff/kaycapsigma.toml` in the CI run of commit a71d84a.
+`signoff run signoff/kaycapsigma.toml` in the CI run of commit 2fd6792.
 
 | parameter | condition | ss_cold | tt | ff_hot | unit |
 |---|---|---|---|---|---|
-| ones-density | dC = +0.25 pF | 0.6562 | 0.6719 | 0.6874 | |
-| charge balance over the same cycles | dC = +0.25 pF | 0.6558 | 0.6709 | 0.6882 | |
+| ones-density | dC = +0.25 pF | 0.6561 | 0.6682 | 0.6874 | |
+| charge balance over the same cycles | dC = +0.25 pF | 0.6557 | 0.6710 | 0.6882 | |
 | ones-density | dC = -0.5 pF | | 0.1561 | | |
-| supply power | clocking included | 39.4 | 55.6 | 82.4 | uW |
-| VREFP current | | 6.74 | 6.42 | 6.12 | uA |
+| supply power | clocking included | 39.4 | 55.5 | 82.2 | uW |
+| VREFP current | | 6.73 | 6.44 | 6.14 | uA |
 | bias start-up | from the end of a 1 us supply ramp | 0.71 | 0.66 | 0.49 | us |
 
 ### Overload recovery
@@ -222,14 +222,14 @@ A part outside either window fails. Sample BS while CLK is low. The fourth
 word after the settling cycles covers only bits of the new polarity.
 
 With five mismatch samples at each corner, the simulated counts (extracted
-first integrator, the CI run of commit a71d84a) read 0.7385 to 0.7462 for
+first integrator, the CI run of commit 2fd6792) read 0.7421 to 0.7462 for
 TPOL low and 0.2538 to 0.2579 for TPOL high. In all 15 runs one threshold
-split every decision (`signoff sim` at commit 124c750, see the
+split every decision within 1.02 mV (the decision overlap, see the
 measurements). A 256-cycle count
 carries up to a count of residue on v1 at each end of its window, so each run
 also prints the density that the input balances over the same cycles, from
 v1 at the window's ends and the bits. That charge balance read
-0.7436 to 0.7455 and 0.2545 to 0.2569. It sits 0.0045 to 0.0069 from the
+0.7431 to 0.7457 and 0.2545 to 0.2569. It sits 0.0043 to 0.0069 from the
 design values, towards 0.5 on both sides, and this is a bias of the circuit,
 not window noise. Most of it is the first integrator's extracted coupling
 from DP to XP, which lies across CFB1 only (about 0.0042 at ff_hot). About

@@ -355,6 +355,11 @@ signoff/kaycapsigma.toml modulator --corner tt,ss_cold,ff_hot -j 3` and
 | modulator, +0.25 pF, ff_hot | -1.01 mV | +0.81 mV | -1.82 mV | 0.31 mV | 0.6874 |
 | fullscale, -0.5 pF, tt | -0.59 mV | -0.27 mV | -0.32 mV | 0.96 mV | 0.1563 |
 
+In the CI run of commit 2fd6792, whose start holds v2 at +10 mV, the clean
+runs read -0.26, -1.15 and -0.44 mV (modulator at tt, ss_cold and ff_hot)
+and -1.75 mV (fullscale at tt), and the 15 test-mode runs -2.11 to
++1.02 mV, every one within the bound below.
+
 One threshold splits every clean run. The rows decision_overlap_p025,
 decision_overlap_m050, testmode_decision_overlap and, outside CI,
 decision_overlap_p050 hold the overlap at 3 mV: the largest clean overlap,
@@ -536,7 +541,8 @@ and the measures add about 6 s a run.
 The modulator's agreement step (about 74 s a run) is not included. The
 +0.5 pF full-scale run (`make fullscale-p050`, outside CI) took 200 s. The
 short runs side by side (Time-step comb of the loop benches) put the final
-comb at 0.79 to 0.87 of the fixed comb's CPU. The figures below were taken
+comb at 0.93 to 0.96 of the fixed comb's CPU, and the comb of commit 1d3a3a0
+at 0.79 to 0.87. The figures below were taken
 on a machine that was running other jobs, so the two tables differ by more
 than the combs do.
 
@@ -916,6 +922,21 @@ to rest. The new start moved one bit of the count and left the charge
 balance within 0.0001. The decision-overlap figure of the other branch's
 decision measure was not run here.
 
+The CI run of commit 2fd6792, whose start also holds v2 at +10 mV, read
+the same windows at every corner (first 32 against last 32 counted cycles):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| first integrator's output common mode | +5.113, +5.117 mV | +5.400, +5.302 mV | +3.292, +3.289 mV |
+| second integrator's output common mode | +11.197, +11.201 mV | +9.089, +8.276 mV | +8.468, +8.460 mV |
+| v1, mean | 0.0727, 0.0755 V | 0.0673, 0.0669 V | 0.0804, 0.0786 V |
+| LG1 | 0.62163, 0.62163 V | 0.38392, 0.38392 V | 0.86720, 0.86720 V |
+
+At ss_cold the second integrator's output common mode differs by 0.81 mV
+between the windows, within the few millivolts that the bit pattern moves it
+in steady operation (the powerup bench's envelopes), and the load gates
+start and end at rest.
+
 The other loop benches were run with the new start too, from the extracted
 first integrator: `signoff sim signoff/kaycapsigma.toml testmode --corner
 tt,ss_cold,ff_hot --samples 2 -j 3` (two mismatch samples a corner, 440 to
@@ -1091,23 +1112,62 @@ was running 7 to 9 jobs on 8 cores.
 ## CI
 
 `env HOME= CI=true /usr/bin/time -v bash .ci/run` in a fresh clone of commit
-a71d84a, a sibling of the shared folder, exited 0 after 1,554 s (25.9
+2fd6792, a sibling of the shared folder, exited 0 after 1,220 s (20.3
 minutes) of wall time on an otherwise idle machine with 8 cores, with
-10,380 CPU seconds of user time (173 CPU minutes) and 84 s of system time.
+8,590 CPU seconds of user time (143 CPU minutes) and 71 s of system time.
 The README and the datasheet quote this run. kaycapsigma ended in SIGNOFF
-OPEN with its 36 rows met and only the listed short-load fault open, and
+OPEN with its 37 rows met and only the listed short-load fault open, and
 integrator1 in SIGNOFF OPEN with only its row integrator1_pm open, which
 holds on the bias schematic. The two configurations run side by side,
-kaycapsigma on 8 cores and integrator1 on one. On a machine with 2 cores the
-same work would take about 90 minutes.
+kaycapsigma on 8 cores and integrator1 on one. The run before, of commit
+a71d84a, took 1,554 s and 173 CPU minutes with the fixed comb and the
+64-cycle power-up run.
 
 The table below is the output of `python3 scripts/cpu_table.py
 build/signoff/kaycapsigma build/signoff/integrator1` in that clone after the
-run, with the command benches, the agreement step and the model faults added
-from the times of their run folders (from the folder's creation to its last
+run, with the command benches, the agreement step and the faults added from
+the times of their run folders (from the folder's creation to its last
 write). Each ngspice run is timed from the start of its process to the last
 write of its log, one thread a run, and parameters.py runs two decks at a
 time.
+
+| configuration | bench or fault | runs | corners and settings | seconds a run | seconds in all |
+|---|---|---|---|---|---|
+| kaycapsigma | modulator | 3 | tt, ss_cold, ff_hot, 288 cycles, placed comb | 210 | 631 |
+| kaycapsigma | modulator's agreement step (parameters and model) | 3 | after each modulator run | about 21 | 63 |
+| kaycapsigma | fullscale | 1 | tt at -0.5 pF, 288 cycles, placed comb | 211 | 211 |
+| kaycapsigma | testmode | 15 | 5 mismatch samples at each corner, 576 cycles a run, placed comb | 416 | 6,242 |
+| kaycapsigma | powerup | 3 | tt, ss_cold, ff_hot, 320 cycles after a 1 us ramp, placed comb | 225 | 674 |
+| kaycapsigma | model | 3 | tt, ss_cold, ff_hot: parameters, leak run, 129 records | 45 | 134 |
+| kaycapsigma | ota1_loop | 3 | tt, ss_cold, ff_hot | 2 | 5 |
+| kaycapsigma | ota2_loop | 3 | tt, ss_cold, ff_hot | 2 | 5 |
+| kaycapsigma | ota1_dc | 8 | each corner over 0.3 and 0.38 V, ff_hot at 1.62 V, ss_cold at 85 C | 5 | 42 |
+| kaycapsigma | bias_startup | 6 | each corner at ramps of 1 and 100 us | 0 | 3 |
+| kaycapsigma | clockgen | 3 | tt, ss_cold, ff_hot | 7 | 22 |
+| kaycapsigma | comparator | 3 | tt, ss_cold, ff_hot | 21 | 64 |
+| kaycapsigma | logic | 1 | no corner, Icarus | 4 | 4 |
+| kaycapsigma | flow | 1 | no corner, OpenROAD on 2 cores (wall time) | 195 | 195 |
+| kaycapsigma | fault bias_startup_open | 6 | reruns bias_settle at each corner and ramp | 1 | 6 |
+| kaycapsigma | fault ota1_short_load_gain | 3 | reruns ota1_dc_gain at each corner | 15 | 44 |
+| kaycapsigma | fault ota1_short_load_sndr | 1 | rebuilds, reruns the model bench at ss_cold and ff_hot (wall time) | 92 | 92 |
+| kaycapsigma | fault ota1_small_tail_thd | 1 | rebuilds, reruns the model bench at ss_cold and ff_hot (wall time) | 101 | 101 |
+| kaycapsigma | fault comb_sign | 1 | reruns the logic bench (wall time) | 5 | 5 |
+| integrator1 | integrator1_loop | 3 | tt, ss_cold, ff_hot | 9 | 28 |
+| integrator1 | fault swapped_unit | | rebuilds the layout and reruns LVS, no simulation | | |
+
+The loop runs (modulator, fullscale, testmode and powerup) are 7,758 s of
+the 8,590, nine tenths of CI's user time, against 9,411 s in the run of
+commit a71d84a. The placed comb took 2,234 s off the modulator, fullscale
+and testmode runs, and the power-up run, now 320 cycles with the comb,
+added 581 s. The spec check took 1,086 s of the run, the fault check 101 s.
+The comparator offset, the +0.5 pF full-scale run, the overload runs and
+the second OTA's input sweep are outside CI. CI keeps about 10 minutes of
+wall time and 57 CPU minutes in hand against 30 minutes and 200 CPU
+minutes, and 17 CPU minutes under the 160 that this work aimed at. On a
+machine with 2 cores the same work would take about 72
+minutes.
+
+The same table for the run of commit a71d84a:
 
 | configuration | bench or fault | runs | corners and settings | seconds a run | seconds in all |
 |---|---|---|---|---|---|
@@ -1133,10 +1193,3 @@ time.
 | integrator1 | integrator1_loop | 3 | tt, ss_cold, ff_hot | 14 | 42 |
 | integrator1 | fault swapped_unit | | rebuilds the layout and reruns LVS, no simulation | | |
 
-The loop runs are 9,318 s of the 10,380, nine tenths of CI's user time. A
-test-mode run took 493 to 592 s with eight runs side by side, against 530 to
-601 s with four side by side on a machine that was running other jobs (CPU
-of the loop runs, above). The spec check took 1,389 s of the run, the fault
-check 121 s. The full-scale run at +0.5 pF has left CI for `make
-fullscale-p050`, so the last test-mode runs now end the spec check, and the
-run keeps about 4 minutes and 27 CPU minutes in hand.
