@@ -130,8 +130,9 @@ def main():
         Path(init_dir, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
 
         # Check each known answer
+        logs = {}
         for name, wanted in EXPECTED.items():
-            log = simulate(name, init_dir)
+            log = logs[name] = simulate(name, init_dir)
             found = figures(log)
             for figure, (value, tolerance) in wanted.items():
                 got = found.get(figure)
@@ -139,10 +140,8 @@ def main():
                 report(results, name, ok, f"{figure} = {got} (expected {value} +- {tolerance})")
 
         # Check that the kept bit fails the overlap rows and the clean threshold meets them
-        log = simulate("decisions_kept_bit", init_dir)
-        kept = figures(log).get("decision_overlap_mv")
-        log = simulate("decisions_known", init_dir)
-        clean = figures(log).get("decision_overlap_mv")
+        kept = figures(logs["decisions_kept_bit"]).get("decision_overlap_mv")
+        clean = figures(logs["decisions_known"]).get("decision_overlap_mv")
         rows = tomllib.loads(CONFIGURATION.read_text())["spec"]
         bounds = [row["max"] for row in rows if row["figure"].endswith(".decision_overlap_mv")]
         ok = bool(bounds) and kept is not None and clean is not None and all(clean <= bound < kept for bound in bounds)
