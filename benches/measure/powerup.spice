@@ -115,13 +115,17 @@ let out1_high_mv = out1_high * 1e3
 let out2_low_mv = out2_low * 1e3
 let out2_high_mv = out2_high * 1e3
 let settle_cycles = last_out
-if failed > 0 or given = 0 or last_out < 0
+if failed > 0 or given = 0
   echo "Error: the power-up measure could not read $&failed cycles"
 else
-  if drifting > 0
-    echo "Error: $&drifting common modes still drift in the last third of the run, so no steady envelope"
+  if last_out < 0
+    echo "Error: the common modes never stay $&stretch cycles inside their steady envelopes"
   else
-    print sum2_low_mv sum2_high_mv out1_low_mv out1_high_mv out2_low_mv out2_high_mv
-    print settle_cycles later_beyond_mv
+    if drifting > 0
+      echo "Error: $&drifting common modes still drift in the last third of the run, so no steady envelope"
+    else
+      print sum2_low_mv sum2_high_mv out1_low_mv out1_high_mv out2_low_mv out2_high_mv
+      print settle_cycles later_beyond_mv
+    end
   end
 end
